@@ -1,0 +1,130 @@
+"""Signed butterfly SNM and the checks on search records that the bench post scripts use."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+ROOT2 = math.sqrt(2.0)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, columns=2):
+    """Rows of floats from an ngspice wrdata file; anything short, empty or unparsed fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return np.array(rows)
+
+
+def read_vtc(path):
+    """A transfer curve, (input, output) pairs; needs at least three points."""
+    table = read_table(path, 2)
+    if len(table) < 3:
+        raise MeasureError(f"{path}: {len(table)} points is too few for a transfer curve")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the swept input is not strictly rising")
+    return table[:, 0], table[:, 1]
+
+
+def _rotated(q, qb):
+    """Sorts a curve in the (Q, QB) plane by u = (Q - QB)/sqrt2 and gives v = (Q + QB)/sqrt2."""
+    u = (q - qb) / ROOT2
+    v = (q + qb) / ROOT2
+    order = np.argsort(u, kind="stable")
+    u, v = u[order], v[order]
+    if np.any(np.diff(u) <= 0):
+        raise MeasureError("a transfer curve folds back on itself; it is not an inverter's")
+    return u, v
+
+
+def lobes(forward, reverse):
+    """Signed side of the largest square in each lobe of the butterfly, in volts.
+
+    forward is (Q, QB) with Q forced, reverse is (QB, Q) with QB forced. The first value
+    belongs to the lobe of the state Q = 0, the second to Q = 1. A lobe that has closed gives
+    the negative of the largest square that fits the wrong way round on its side of Q = QB.
+    """
+    q_forced, qb_read = (np.asarray(a, dtype=float) for a in forward)
+    qb_forced, q_read = (np.asarray(a, dtype=float) for a in reverse)
+    u_a, v_a = _rotated(q_forced, qb_read)
+    u_b, v_b = _rotated(q_read, qb_forced)
+
+    low, high = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
+    if not low < 0 < high:
+        raise MeasureError("the two transfer curves do not overlap across Q = QB")
+
+    # both curves are piecewise linear in u, so the extremes sit on their breakpoints
+    grid = np.union1d(u_a, u_b)
+    grid = np.union1d(grid[(grid >= low) & (grid <= high)], [low, 0.0, high])
+    gap = np.interp(grid, u_a, v_a) - np.interp(grid, u_b, v_b)
+
+    zero_side = grid <= 0
+    one_side = grid >= 0
+    return float(np.max(gap[zero_side]) / ROOT2), float(np.max(-gap[one_side]) / ROOT2)
+
+
+def snm(forward, reverse):
+    """The smaller signed lobe, in volts."""
+    return min(lobes(forward, reverse))
+
+
+def snm_from_files(forward_path, reverse_path):
+    return snm(read_vtc(forward_path), read_vtc(reverse_path))
+
+
+def search_result(records, resolution):
+    """Boundary of a bracketed search from its records, (value, held) in the order run.
+
+    The first two records are the bracket ends. They must disagree, or the search is void and
+    there is no figure. The boundary is the middle of the narrowest held/lost pair, which must
+    be no wider than resolution.
+    """
+    if len(records) < 2:
+        raise MeasureError(f"a search needs its two bracket ends, got {len(records)} records")
+    (first, first_held), (second, second_held) = records[0], records[1]
+    if first_held == second_held:
+        state = "held" if first_held else "lost"
+        raise MeasureError(f"void search: the state is {state} at both ends, {first} and {second}")
+    held = [value for value, is_held in records if is_held]
+    lost = [value for value, is_held in records if not is_held]
+    held_end = first if first_held else second
+    lost_end = second if first_held else first
+    rising = held_end > lost_end
+    nearest_held = min(held) if rising else max(held)
+    nearest_lost = max(lost) if rising else min(lost)
+    if (nearest_held - nearest_lost) * (1 if rising else -1) <= 0:
+        raise MeasureError("the search records contradict each other: a lost value lies beyond a held one")
+    width = abs(nearest_held - nearest_lost)
+    # ngspice prints six significant digits, so the width may read up to 1% over
+    if width > resolution * 1.01:
+        raise MeasureError(f"the search stopped {width:g} wide, wider than {resolution:g}")
+    return 0.5 * (nearest_held + nearest_lost)
+
+
+def read_records(path):
+    """Search records written by a bench, one 'value held' pair a line, held as 0 or 1."""
+    table = read_table(path, 2)
+    flags = table[:, 1]
+    if not np.all((flags == 0) | (flags == 1)):
+        raise MeasureError(f"{path}: the held column must be 0 or 1")
+    return [(float(value), bool(flag)) for value, flag in table]
