@@ -115,8 +115,9 @@ def search_result(records, resolution):
     if (nearest_held - nearest_lost) * (1 if rising else -1) <= 0:
         raise MeasureError("the search records contradict each other: a lost value lies beyond a held one")
     width = abs(nearest_held - nearest_lost)
-    # ngspice prints six significant digits, so the width may read up to 1% over
-    if width > resolution * 1.01:
+    # ngspice prints six significant digits, so each value may be off by half a unit in the sixth
+    printing = 5e-6 * (abs(nearest_held) + abs(nearest_lost))
+    if width > resolution + printing:
         raise MeasureError(f"the search stopped {width:g} wide, wider than {resolution:g}")
     return 0.5 * (nearest_held + nearest_lost)
 

@@ -23,7 +23,10 @@ def butterfly(prefix):
 def write():
     folder = _folder()
     records = measure.read_records(folder / benches.SETTINGS["records"])
-    supply = float(os.environ["SIGNOFF_VDD"])
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError("SIGNOFF_VDD is missing or not a number") from None
     resolution_mv = 1000 * supply / 2 ** benches.SETTINGS["steps"]
     trip_mv = measure.search_result(records, resolution_mv)
     print(f"trip_mv = {trip_mv:.2f}")

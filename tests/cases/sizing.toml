@@ -1,0 +1,16 @@
+kit = "sky130"
+
+[bitcell.pd]
+w = 0.6
+l = 0.16
+
+[bitcell.ax]
+w = 0.45
+l = 0.18
+
+[bitcell.pu]
+w = 0.42
+l = 0.2
+
+[tap]
+width = 0.48

@@ -1,0 +1,114 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from garvis import benches, post
+
+FORWARD = "0 1.8\n0.3 1.8\n1.2 0\n1.8 0\n"
+REVERSE = "0 1.8\n0.45 1.8\n1.35 0\n1.8 0\n"
+LATCH = Path(__file__).parent / "cases" / "latch.spice"
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return tmp_path
+
+
+# rendered decks
+
+@pytest.mark.parametrize("name", benches.BENCHES)
+def test_deck_shape(name):
+    lines = benches.render(name).splitlines()
+    cards = [line.strip().lower() for line in lines]
+
+    assert lines[0].startswith(f"* garvis {name}:")
+    assert not any(card.startswith((".lib", ".inc")) for card in cards)
+    assert any(re.fullmatch(r"x\S*( \S+){7} garvis_bitcell", card) for card in cards)
+
+
+@pytest.mark.parametrize("name", benches.BENCHES)
+def test_header_follows_the_title(name):
+    lines = benches.render(name, header="* corner models").splitlines()
+
+    assert lines[0].startswith(f"* garvis {name}:")
+    assert "* corner models" in lines[1:]
+
+
+def test_write_bisection_count():
+    counts = re.findall(r"while count < (\d+)", benches.render("write"))
+
+    assert counts == [str(benches.SETTINGS["steps"])]
+
+
+# post scripts
+
+def test_write_post_prints_the_trip(signoff, capsys):
+    (signoff / "write_search.txt").write_text("1800 1\n0 0\n700.2 1\n699.8 0\n")
+
+    assert post.main(["write"]) == 0
+    assert capsys.readouterr().out == "trip_mv = 700.00\n"
+
+
+def test_write_post_without_records(signoff, capsys):
+    assert post.main(["write"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_write_post_without_supply(signoff, capsys, monkeypatch):
+    (signoff / "write_search.txt").write_text("1800 1\n0 0\n")
+    monkeypatch.delenv("SIGNOFF_VDD")
+
+    assert post.main(["write"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_hold_post_prints_the_snm(signoff, capsys):
+    (signoff / "hold_q.txt").write_text(FORWARD)
+    (signoff / "hold_qb.txt").write_text(REVERSE)
+
+    assert post.main(["hold"]) == 0
+    assert capsys.readouterr().out == "snm_mv = 350.00\n"
+
+
+@pytest.mark.parametrize("argv", [["drv"], [], ["hold", "read"]])
+def test_unknown_bench(signoff, capsys, argv):
+    assert post.main(argv) == 2
+    assert capsys.readouterr().out == ""
+
+
+# behavioural latch in ngspice
+
+def run_bench(name, folder):
+    header = ".param vdd=1.8\n" + LATCH.read_text()
+    (folder / f"{name}.sp").write_text(benches.render(name, header))
+    subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, timeout=30, check=True)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_write_search_on_a_latch(signoff, capsys):
+    run_bench("write", signoff)
+    lines = (signoff / "write_search.txt").read_text().splitlines()
+
+    assert len(lines) == 2 + benches.SETTINGS["steps"]
+    assert lines[:2] == ["1800 1", "0 0"]
+    assert post.main(["write"]) == 0
+
+    # The 5k access pulls Q to VDD/2 against the 20k pull-up at this bitline; QB rising
+    # weakens that pull-up, so the cell flips a little above it.
+    divider_mv = 1000 * (0.9 * (20 + 5) - 1.8 * 5) / 20
+    trip_mv = float(capsys.readouterr().out.removeprefix("trip_mv = "))
+    assert trip_mv == pytest.approx(divider_mv, abs=25)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_hold_butterfly_on_a_latch(signoff, capsys):
+    run_bench("hold", signoff)
+
+    assert post.main(["hold"]) == 0
+    snm_mv = float(capsys.readouterr().out.removeprefix("snm_mv = "))
+    assert 0 < snm_mv < 900

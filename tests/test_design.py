@@ -1,0 +1,62 @@
+from pathlib import Path
+
+import pytest
+
+from garvis import design
+
+CASE = Path(__file__).parent / "cases" / "sizing.toml"
+
+
+def sizing_file(tmp_path, old="", new=""):
+    text = CASE.read_text()
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_valid_file_loads():
+    sizing = design.load(CASE)
+
+    assert sizing.pd == design.Device(0.6, 0.16)
+    assert sizing.ax == design.Device(0.45, 0.18)
+    assert sizing.pu == design.Device(0.42, 0.2)
+    assert sizing.tap_width == 0.48
+    assert sizing.path == CASE
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "sizing.toml"
+
+    with pytest.raises(design.SizingError, match="not found") as error:
+        design.load(path)
+    assert str(path) in str(error.value)
+
+
+def test_garbled_toml(tmp_path):
+    path = sizing_file(tmp_path, "[bitcell.ax]", "[bitcell.ax")
+
+    with pytest.raises(design.SizingError, match="not valid TOML") as error:
+        design.load(path)
+    assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("l = 0.2\n", "", "bitcell.pu.l"),
+    ("w = 0.6", 'w = "0.6"', "bitcell.pd.w"),
+    ("w = 0.6", "w = -0.6", "bitcell.pd.w"),
+    ("w = 0.45", "w = 0", "bitcell.ax.w"),
+    ("w = 0.45", "w = 0.4", "bitcell.ax.w"),
+    ("l = 0.16", "l = 0.14", "bitcell.pd.l"),
+    ("w = 0.6", "w = 0.602", "bitcell.pd.w"),
+    ("l = 0.18", "l = 0.181", "bitcell.ax.l"),
+    ('kit = "sky130"', 'kit = "nokit"', "kit"),
+], ids=["missing-key", "not-a-number", "negative-width", "zero-width", "narrow-width",
+        "short-length", "off-grid-width", "off-grid-length", "other-kit"])
+def test_bad_value_names_file_and_key(tmp_path, old, new, key):
+    path = sizing_file(tmp_path, old, new)
+
+    with pytest.raises(design.SizingError) as error:
+        design.load(path)
+    assert str(path) in str(error.value)
+    assert f"key {key}" in str(error.value)

@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+from garvis import measure
+
+VDD = 1.8
+HOLD_LIMIT = 0.25
+READ_LIMIT = 0.1
+SEARCH_TOP_MV = 1000 * VDD
+STEPS = 12
+RESOLUTION_MV = SEARCH_TOP_MV / 2**STEPS
+
+
+def curve(points):
+    table = np.array(points, dtype=float)
+    return table[:, 0], table[:, 1]
+
+
+def ideal_inverter(threshold, low=0.0):
+    # The edge is vertical, so each lobe is a rectangle and its square the shorter side.
+    return curve([(0, VDD), (threshold, VDD), (threshold, low), (VDD, low)])
+
+
+def linear_inverter(threshold):
+    return curve([(0, VDD), (threshold - VDD / 4, VDD), (threshold + VDD / 4, 0), (VDD, 0)])
+
+
+def bisect(threshold, steps=STEPS):
+    held_end, lost_end = SEARCH_TOP_MV, 0.0
+    records = [(held_end, held_end > threshold), (lost_end, lost_end > threshold)]
+    if not (records[0][1] and not records[1][1]):
+        return records
+
+    for _ in range(steps):
+        middle = (held_end + lost_end) / 2
+        held = middle > threshold
+        records.append((middle, held))
+        if held:
+            held_end = middle
+        else:
+            lost_end = middle
+    return records
+
+
+def as_printed(records):
+    # The deck echoes each record, and ngspice prints six significant digits.
+    return [(float(f"{value:.6g}"), held) for value, held in records]
+
+
+# butterfly curves
+
+def test_steep_inverters_lose_a_little_to_the_edge():
+    edge = 0.0001
+    inverter = curve([(0, 1.8), (0.9, 1.8), (0.9 + edge, 0), (1.8, 0)])
+
+    # The square's top corner is the knee (0.9, 1.8); its bottom corner lands on the mirrored
+    # edge, which tilts from QB = 0.9 + edge at Q = 0 down to QB = 0.9 at Q = 1.8.
+    side = (0.9 - edge / 2) / (1 + edge / 1.8)
+
+    assert measure.lobes(inverter, inverter) == pytest.approx((side, side), abs=1e-9)
+    assert measure.snm(inverter, inverter) == pytest.approx(side, abs=1e-9)
+    assert side < 0.9 - edge / 2
+
+
+@pytest.mark.parametrize("threshold, smaller", [(0.6, 0), (1.2, 1)], ids=["q0-smaller", "q1-smaller"])
+def test_snm_is_the_smaller_lobe(threshold, smaller):
+    forward, reverse = ideal_inverter(threshold), ideal_inverter(0.9)
+    zero_lobe = min(threshold - 0, 1.8 - 0.9)
+    one_lobe = min(1.8 - threshold, 0.9 - 0)
+
+    lobes = measure.lobes(forward, reverse)
+
+    assert lobes == pytest.approx((zero_lobe, one_lobe), abs=1e-9)
+    assert lobes[smaller] == pytest.approx(min(zero_lobe, one_lobe), abs=1e-9)
+    assert lobes[1 - smaller] - lobes[smaller] == pytest.approx(0.3, abs=1e-9)
+    assert measure.snm(forward, reverse) == pytest.approx(min(zero_lobe, one_lobe), abs=1e-9)
+
+
+def test_closed_lobe_is_negative():
+    forward, reverse = ideal_inverter(0.2, low=0.3), ideal_inverter(0.9, low=0.3)
+    closed = -(0.3 - 0.2)
+    held = min(1.8 - 0.2, 0.9 - 0.3)
+
+    assert measure.lobes(forward, reverse) == pytest.approx((closed, held), abs=1e-9)
+    assert measure.snm(forward, reverse) == pytest.approx(closed, abs=1e-9)
+
+
+@pytest.mark.parametrize("side, limit, sign", [
+    (0.2505, HOLD_LIMIT, 1),
+    (0.2495, HOLD_LIMIT, -1),
+    (0.1005, READ_LIMIT, 1),
+    (0.0995, READ_LIMIT, -1),
+])
+def test_snm_either_side_of_the_limits(side, limit, sign):
+    value = measure.snm(ideal_inverter(side), ideal_inverter(0.9))
+
+    assert value == pytest.approx(side, abs=1e-9)
+    assert np.sign(value - limit) == sign
+
+
+def test_linear_inverters_match_the_hand_square():
+    forward, reverse = linear_inverter(0.75), linear_inverter(0.9)
+
+    # Q = 0 lobe from reverse knee
+    zero_lobe = (1.8 + 2 * 0.3 - 1.35) / 3
+    # Q = 1 lobe from forward knee
+    one_lobe = (1.8 + 2 * 0.45 - 1.2) / 3
+
+    assert measure.snm(forward, reverse) == pytest.approx(0.35, abs=1e-3)
+    assert measure.lobes(forward, reverse) == pytest.approx((zero_lobe, one_lobe), abs=1e-9)
+    assert measure.lobes(reverse, forward) == pytest.approx((one_lobe, zero_lobe), abs=1e-9)
+    assert measure.lobes(reverse, forward)[0] - measure.lobes(forward, reverse)[0] > 0.1
+
+
+# transfer curve files
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "0 1.8\nzero 1.8\n1.8 0\n",
+    "0 1.8\n0.9 0.9 0.9\n1.8 0\n",
+    "0 1.8\n0.9 nan\n1.8 0\n",
+    "0 1.8\n0.9 0.9\n0.9 0.8\n1.8 0\n",
+    "0 1.8\n1.8 0\n",
+], ids=["missing", "empty", "garbled", "three-columns", "nan", "not-rising", "two-points"])
+def test_read_vtc_rejects(tmp_path, text):
+    path = tmp_path / "hold_q.txt"
+    if text is not None:
+        path.write_text(text)
+
+    with pytest.raises(measure.MeasureError, match="hold_q.txt"):
+        measure.read_vtc(path)
+
+
+def test_read_vtc_parses(tmp_path):
+    path = tmp_path / "hold_q.txt"
+    path.write_text(" 0.000000e+00  1.800000e+00\n 9.000000e-01  9.000000e-01\n 1.800000e+00  0.000000e+00\n")
+
+    swept, read = measure.read_vtc(path)
+
+    assert swept.tolist() == [0.0, 0.9, 1.8]
+    assert read.tolist() == [1.8, 0.9, 0.0]
+
+
+# search records
+
+@pytest.mark.parametrize("threshold, state", [(-100.0, "held"), (2000.0, "lost")])
+def test_void_search(threshold, state):
+    records = bisect(threshold)
+
+    assert len(records) == 2
+    with pytest.raises(measure.MeasureError, match=f"void search: the state is {state}"):
+        measure.search_result(records, RESOLUTION_MV)
+
+
+def test_boundary_one_step_inside_the_held_end():
+    threshold = SEARCH_TOP_MV - 0.3
+
+    result = measure.search_result(bisect(threshold), RESOLUTION_MV)
+
+    assert result == pytest.approx(SEARCH_TOP_MV - RESOLUTION_MV / 2, abs=1e-9)
+    assert abs(result - threshold) <= RESOLUTION_MV / 2
+
+
+def test_boundary_one_step_inside_the_lost_end():
+    threshold = 0.3
+
+    result = measure.search_result(bisect(threshold), RESOLUTION_MV)
+
+    assert result == pytest.approx(RESOLUTION_MV / 2, abs=1e-9)
+    assert abs(result - threshold) <= RESOLUTION_MV / 2
+
+
+def test_search_as_printed_by_ngspice():
+    result = measure.search_result(as_printed(bisect(612.3)), RESOLUTION_MV)
+
+    assert result == pytest.approx(612.3, abs=RESOLUTION_MV / 2)
+
+
+def test_search_across_1000_mv_as_printed_by_ngspice():
+    result = measure.search_result(as_printed(bisect(1000.0)), RESOLUTION_MV)
+
+    assert result == pytest.approx(1000.0, abs=RESOLUTION_MV / 2)
+
+
+def test_contradicting_records():
+    records = [(1800.0, True), (0.0, False), (900.0, True), (1200.0, False)]
+
+    with pytest.raises(measure.MeasureError, match="contradict"):
+        measure.search_result(records, RESOLUTION_MV)
+
+
+def test_too_few_steps():
+    records = bisect(700.0, steps=STEPS - 2)
+
+    with pytest.raises(measure.MeasureError, match="wider than"):
+        measure.search_result(records, RESOLUTION_MV)
+
+
+def test_read_records_needs_a_flag(tmp_path):
+    path = tmp_path / "write_search.txt"
+    path.write_text("1800 1\n0 0\n900 2\n")
+
+    with pytest.raises(measure.MeasureError, match="0 or 1"):
+        measure.read_records(path)

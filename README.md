@@ -1,0 +1,38 @@
+# Garvis
+
+Garvis sizes a 6T SRAM bitcell on SKY130 for standby supply scaling near its data retention
+voltage (DRV), draws the bitcell and its well tap under the kit's logic rules, and signs them off
+on extracted netlists over 15 corners. Canary cells, arrays and the canary bank follow in later
+releases. Every device is an `nfet_01v8` or a `pfet_01v8`.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine (a virtual environment in `.venv` with the
+packages of `pyproject.toml`):
+
+    make signoff     # build netlists, layouts and benches from design/sizing.toml, then signoff run signoff/bitcell.toml
+    make test        # the unit tests
+
+The project needs these tools on the machine: `signoff`, Magic, Netgen, KLayout and ngspice, with
+the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, the one list of what is not met or not built yet.
+
+The packages named by the plan (numpy, scipy, spicelib, jinja2, gdstk, pytest) are all served by
+the registry, so none was replaced.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `design/sizing.toml` | device sizes, the one source for netlists and layouts |
+| `garvis/netlist.py` | writes `cells/*.spice`, the schematics that LVS and the benches use |
+| `garvis/layout.py` | design rule table and the Magic Tcl generators of `garvis_bitcell` and `garvis_tap` |
+| `garvis/templates/` | Jinja2 bench templates, rendered into `build/benches/` |
+| `garvis/measure.py`, `garvis/post.py` | signed butterfly SNM, search checks and the bench post scripts |
+| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `doc/design_review.rst` | findings of the design reviews and what covers each |
+| `runs/` | measured CI times and characterisation notes |
+
+`make lock` copies the locked limits from the shared folder; CI never reads it and `signoff run`
+compares the copies.
