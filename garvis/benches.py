@@ -18,9 +18,22 @@ SETTINGS = {
     "tran_stop": "10n",     # settles a written cell at 1.8 V at every corner
     "steps": 12,            # write bisection: 1.8 V / 2**12 = 0.44 mV
     "records": "write_search.txt",
+    "drv_top_mv": 500,      # DRV grid: top, bottom and step of VDD
+    "drv_bottom_mv": 50,
+    "drv_step_mv": 10,
+    "drv_points": 100,      # forced-node sweep points at each supply
+    "retention_top_mv": 500,
+    "retention_bottom_mv": 50,
+    "retention_steps": 10,  # 450 mV / 2**10 = 0.44 mV
+    "retention_step": "1m",
+    "retention_stop": "1",  # a cell 2 mV under its DRV can take milliseconds to flip when cold
+    "retention_max_step": "50m",
+    "retention_check": "0.1",   # the split at this time and at the end must not fall by more than half
+    "retention_keep": 0.5,
+    "retention_floor": 0.01,    # smallest split of a held state, as a share of the supply
 }
 
-BENCHES = ("hold", "read", "write")
+BENCHES = ("hold", "read", "write", "drv", "retention")
 
 
 def environment():

@@ -129,3 +129,35 @@ def read_records(path):
     if not np.all((flags == 0) | (flags == 1)):
         raise MeasureError(f"{path}: the held column must be 0 or 1")
     return [(float(value), bool(flag)) for value, flag in table]
+
+
+def drv(supplies, margins, flat):
+    """Highest supply at which the signed SNM crosses zero, interpolated between grid points.
+
+    supplies and margins are paired, in any order; the grid is scanned down from its top. The top
+    must hold (positive margin) and some lower point must not, or there is no figure.
+
+    A balanced cell below its DRV keeps one equilibrium on Q = QB, where its signed SNM reads
+    zero rather than negative. Interpolating to such a point would return the grid point itself,
+    so the zero is extrapolated from the two points above it instead, and kept within the step.
+    flat is the largest magnitude, in the margins' unit, that counts as such a zero.
+    """
+    pairs = sorted(zip(supplies, margins), reverse=True)
+    if len(pairs) < 2:
+        raise MeasureError(f"a DRV needs at least two supplies, got {len(pairs)}")
+    if len({supply for supply, _ in pairs}) != len(pairs):
+        raise MeasureError("a supply appears twice in the DRV grid")
+    top_supply, top_margin = pairs[0]
+    if top_margin <= 0:
+        raise MeasureError(f"void search: the SNM is {top_margin:g} at the top of the grid, {top_supply:g}")
+    for index in range(1, len(pairs)):
+        (upper, upper_margin), (lower, lower_margin) = pairs[index - 1], pairs[index]
+        if lower_margin > 0:
+            continue
+        if lower_margin > -flat and index >= 2:
+            above, above_margin = pairs[index - 2]
+            slope = (above_margin - upper_margin) / (above - upper)
+            if slope > 0:
+                return min(upper, max(lower, upper - upper_margin / slope))
+        return lower + (upper - lower) * (-lower_margin) / (upper_margin - lower_margin)
+    raise MeasureError(f"void search: the SNM stays positive down to {pairs[-1][0]:g}")

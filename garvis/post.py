@@ -32,7 +32,47 @@ def write():
     print(f"trip_mv = {trip_mv:.2f}")
 
 
-POSTS = {"hold": lambda: butterfly("hold"), "read": lambda: butterfly("read"), "write": write}
+def drv():
+    """DRV in mV from the butterflies the drv deck wrote at each supply, drv_<mV>_q.txt and _qb.txt."""
+    folder = _folder()
+    supplies, margins = [], []
+    for forward in sorted(folder.glob("drv_*_q.txt")):
+        tag = forward.name[len("drv_"):-len("_q.txt")]
+        try:
+            supply_mv = float(tag)
+        except ValueError:
+            raise measure.MeasureError(f"{forward}: no supply in the file name") from None
+        margins.append(1000 * measure.snm_from_files(forward, folder / f"drv_{tag}_qb.txt"))
+        supplies.append(supply_mv)
+    expected = range(benches.SETTINGS["drv_bottom_mv"], benches.SETTINGS["drv_top_mv"] + 1,
+                      benches.SETTINGS["drv_step_mv"])
+    if sorted(supplies) != [float(value) for value in expected]:
+        raise measure.MeasureError(f"{folder}: the DRV grid is incomplete, {len(supplies)} of {len(expected)} supplies")
+    # a balanced cell's SNM reads zero within microvolts below its DRV
+    print(f"drv_mv = {measure.drv(supplies, margins, flat=0.01):.2f}")
+
+
+def retention():
+    """DRV in mV as the higher of the two written states' supplies at which the state is lost.
+
+    A state that the cell prefers is still held at the bottom of the bracket; it sets no bound.
+    """
+    folder = _folder()
+    resolution_mv = ((benches.SETTINGS["retention_top_mv"] - benches.SETTINGS["retention_bottom_mv"])
+                     / 2 ** benches.SETTINGS["retention_steps"])
+    found = {}
+    for state in (1, 0):
+        records = measure.read_records(folder / f"retention_{state}.txt")
+        if len(records) == 2 and records[0][1] and records[1][1]:
+            continue
+        found[state] = measure.search_result(records, resolution_mv)
+        print(f"state{state}_mv = {found[state]:.2f}")
+    if not found:
+        raise measure.MeasureError("both written states are held down to the bottom of the bracket")
+    print(f"drv_mv = {max(found.values()):.2f}")
+
+
+POSTS = {"hold": lambda: butterfly("hold"), "read": lambda: butterfly("read"), "write": write, "drv": drv, "retention": retention}
 
 
 def main(argv=None):

@@ -75,7 +75,7 @@ def test_hold_post_prints_the_snm(signoff, capsys):
     assert capsys.readouterr().out == "snm_mv = 350.00\n"
 
 
-@pytest.mark.parametrize("argv", [["drv"], [], ["hold", "read"]])
+@pytest.mark.parametrize("argv", [["nobench"], [], ["hold", "read"]])
 def test_unknown_bench(signoff, capsys, argv):
     assert post.main(argv) == 2
     assert capsys.readouterr().out == ""
@@ -112,3 +112,33 @@ def test_hold_butterfly_on_a_latch(signoff, capsys):
     assert post.main(["hold"]) == 0
     snm_mv = float(capsys.readouterr().out.removeprefix("snm_mv = "))
     assert 0 < snm_mv < 900
+
+
+def drv_grid(folder, skip=()):
+    settings = benches.SETTINGS
+    for supply in range(settings["drv_bottom_mv"], settings["drv_top_mv"] + 1, settings["drv_step_mv"]):
+        if supply in skip:
+            continue
+        for side in ("q", "qb"):
+            (folder / f"drv_{supply}_{side}.txt").write_text("")
+
+
+def snm_rising_from_195_mv(forward, reverse):
+    supply = float(forward.name.split("_")[1])
+    return (supply - 195.0) / 1000
+
+
+def test_drv_post_prints_the_zero(signoff, capsys, monkeypatch):
+    drv_grid(signoff)
+    monkeypatch.setattr(post.measure, "snm_from_files", snm_rising_from_195_mv)
+
+    assert post.main(["drv"]) == 0
+    assert capsys.readouterr().out == "drv_mv = 195.00\n"
+
+
+def test_drv_post_with_a_missing_supply(signoff, capsys, monkeypatch):
+    drv_grid(signoff, skip=(300,))
+    monkeypatch.setattr(post.measure, "snm_from_files", snm_rising_from_195_mv)
+
+    assert post.main(["drv"]) == 1
+    assert capsys.readouterr().out == ""

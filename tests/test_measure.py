@@ -203,3 +203,55 @@ def test_read_records_needs_a_flag(tmp_path):
 
     with pytest.raises(measure.MeasureError, match="0 or 1"):
         measure.read_records(path)
+
+
+# DRV from the SNM grid
+
+def test_drv_interpolates_the_zero():
+    supplies = [300.0, 290.0, 280.0, 270.0]
+    margins = [30.0, 12.0, -6.0, -20.0]
+
+    assert measure.drv(supplies, margins, flat=0.01) == pytest.approx(280.0 + 10.0 * 6.0 / 18.0)
+
+
+def test_drv_grid_in_any_order():
+    supplies = [270.0, 300.0, 280.0, 290.0]
+    margins = [-20.0, 30.0, -6.0, 12.0]
+
+    assert measure.drv(supplies, margins, flat=0.01) == pytest.approx(280.0 + 10.0 * 6.0 / 18.0)
+
+
+def test_drv_takes_the_highest_crossing():
+    supplies = [300.0, 290.0, 280.0, 270.0, 260.0]
+    margins = [20.0, -5.0, 4.0, -10.0, -20.0]
+
+    assert measure.drv(supplies, margins, flat=0.01) == pytest.approx(290.0 + 10.0 * 5.0 / 25.0)
+
+
+def test_drv_of_a_balanced_cell_extrapolates():
+    supplies = [220.0, 210.0, 200.0, 190.0]
+    margins = [30.0, 10.0, 0.0, 0.0]
+
+    assert measure.drv(supplies, margins, flat=0.01) == pytest.approx(205.0)
+
+
+def test_drv_just_past_the_top_is_void():
+    with pytest.raises(measure.MeasureError, match="void"):
+        measure.drv([500.0, 490.0], [-0.01, -5.0], flat=0.01)
+
+
+def test_drv_held_to_the_bottom_is_void():
+    with pytest.raises(measure.MeasureError, match="void"):
+        measure.drv([500.0, 490.0, 480.0], [30.0, 20.0, 0.01], flat=0.01)
+
+
+def test_drv_rejects_a_repeated_supply():
+    with pytest.raises(measure.MeasureError, match="twice"):
+        measure.drv([500.0, 500.0, 490.0], [30.0, 20.0, -1.0], flat=0.01)
+
+
+def test_drv_just_past_flat_interpolates():
+    supplies = [220.0, 210.0, 200.0, 190.0]
+    margins = [30.0, 10.0, -0.02, -0.02]
+
+    assert measure.drv(supplies, margins, flat=0.01) == pytest.approx(200.0 + 10.0 * 0.02 / 10.02)

@@ -1,0 +1,173 @@
+Design review
+=============
+
+Three reviewers read the plan before design work began and reported eight
+findings, each shown with a failing case. The table is the project's record of
+each finding, its fix and what covers it, and the cases are given in full in
+the design review of the plan. A second review of the plan, filed as an issue
+and found by reading alone with nothing simulated, added three cases, which
+are at the end.
+
+Findings
+--------
+
+An entry marked "open:" names the part that will cover the finding and its key
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 28 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A gate on each gap sample alone passes dies (bitcells at 290 and 180 mV,
+       sets at 340 and 250 mV) whose lower set lies under the worse bitcell.
+     - high
+     - Two locked rows over the same 50 paired samples at each corner, on each
+       sample and on the mean less 3 sigma, both at least 30 mV. The
+       characterisation report computes the strict gap.
+     - open: the gap bench, ``garvis_canary`` and the strict-gap report, with
+       the canary issue (``bitcell:spec:drv_gap``,
+       ``bitcell:spec:drv_gap_3sigma``, ``garvis:study:strict_gap``).
+   * - 2
+     - With the default ``gmin`` of 1e-12 S a cell at ss_m40 did not hold at
+       any supply, and its search returned the top of the bracket.
+     - high
+     - ``gmin`` of 1e-18 or lower and ``abstol`` of 1e-20 or lower in both
+       configurations and in the sizer.
+     - The ``[spice]`` options of ``signoff/bitcell.toml`` set
+       ``gmin=1e-18 abstol=1e-20`` for each sign-off run. open: the test that
+       DRV at ss_m40 moves by less than 2 mV with ``gmin`` a decade lower,
+       which needs bench ``drv`` (``garvis:tests:gmin_ss_m40``).
+   * - 3
+     - The first plan's estimates came to 96 to 176 minutes of CI on 2 cores,
+       against a limit of 60.
+     - high
+     - A 2-core budget in runs and seconds per run (the architecture, section
+       CI and budgets), both supplies of a ``gap`` sample in the same
+       operating points, the pattern test at four corners with "c"
+       parasitics, and no in-array DC rows.
+     - ``runs/ci_times.md``, with each CI step's measured time and a 2-core
+       projection. open: the budget rows of ``drv``, ``gap``, ``canary`` and
+       the arrays, until those benches exist (``bitcell:spec:drv_mc``,
+       ``bitcell:spec:drv_gap``, ``garvis:stretch:canary_step``,
+       ``array:spec:pattern``).
+   * - 4
+     - A ``.nodeset`` operating point read ``Q`` = ``QB`` = 144 mV at 160 mV
+       on a balanced cell at tt_27 and put its DRV 20 mV high.
+     - medium
+     - The cell settles from its written state, and ``Q`` is compared with
+       ``QB`` by sign.
+     - The write bench settles the cell with a transient from ``.ic``, not a
+       ``.nodeset`` operating point, and compares ``Q`` with ``QB`` by sign
+       (template ``held.j2``, used by ``write.sp.j2``). open: agreement of the
+       held-state DRV with the signed SNM zero within 3 mV
+       (``garvis:tests:held_state_vs_snm_zero``).
+   * - 5
+     - A cell already flipped at the top of the write bracket is not seen
+       held, and the bisection returns about 1800 mV, which passes
+       ``write_trip``.
+     - medium
+     - A search checks that its bracket ends disagree and prints no figure
+       otherwise, which voids the run and fails the row.
+     - The write deck records both ends first and bisects only when they
+       disagree. ``garvis.post`` prints no ``trip_mv`` unless
+       ``garvis.measure.search_result`` finds ends that disagree and a final
+       pair within the resolution. Tests in ``tests/test_measure.py`` are
+       ``test_void_search`` (held at both ends, lost at both ends),
+       ``test_boundary_one_step_inside_the_held_end`` and
+       ``test_boundary_one_step_inside_the_lost_end``. open: the write run
+       under the pull-down fault (``garvis:faults:pulldown_shrink``).
+   * - 6
+     - The canary layout put the PU bodies on VDD and a schematic from the
+       bitcell core put them on VVDD. A lone bitcell had a floating well.
+     - medium
+     - ``VPB`` and ``VNB`` ports, labelled on the N-well and P-well.
+       ``garvis.netlist`` writes ``cells/garvis_bitcell.spice``, used by LVS
+       and the benches, with the PU bodies on ``VPB`` and the NMOS bodies on
+       ``VNB``.
+     - LVS of ``garvis_bitcell`` in the sign-off run of
+       ``signoff/bitcell.toml`` passes, with 6 devices and 7 ports matched.
+       The body nets are tested by ``test_bitcell_ports`` and
+       ``test_bitcell_bodies`` in ``tests/test_netlist.py``. open: the canary
+       half (``garvis:cells:garvis_canary``).
+   * - 7
+     - The bitline bias moves the DRV by under 0.1 mV. A canary core skewed to
+       win the gap could keep it with the header removed, and the
+       header-dropped fault would fail nothing.
+     - medium
+     - The canary core is the bitcell core, from the same generator with the
+       same sizes, and the header carries the whole gap.
+     - open: the header-dropped fault, under which ``drv_gap`` must fall below
+       30 mV, with the canary (``garvis:faults:header_dropped``).
+   * - 8
+     - A cell 2 mV under its DC DRV took 5.6 ms to flip at ss_m40. A
+       controller stepping 10 mV every 100 us passes the set by about 180 mV.
+     - high (release 0.3)
+     - A standby-entry transient bench in the canary bank, and the minimum
+       dwell per step in the datasheet, Verilog and Liberty.
+     - open: the standby-entry bench of release 0.3
+       (``garvis:bank:standby_entry``).
+
+Bitcell as a row cell
+---------------------
+
+The plan left one layout question to the first issue, whether sign-off can
+check the bitcell as a row cell between taps or whether the bitcell needs ties
+of its own (the architecture, section Layout style). Sign-off can.
+``signoff/bitcell.toml`` declares ``garvis_bitcell`` with ``row = true`` and
+``tap = "garvis_tap"``, and its DRC passes in the kit's KLayout deck and in
+Magic's full rules. The bitcell therefore carries no ties, and they cost
+nothing in its area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Placement
+   * - ``garvis_bitcell``
+     - 2.51 x 2.94
+     - 7.38 (limit 8, bitcell area row)
+     - in rows, between taps
+   * - ``garvis_tap``
+     - 0.61 x 2.94
+     - 1.79
+     - at least every 15 um along a row
+
+The tap's LVS cannot pass in sign-off's analog kind, which fails any cell whose
+schematic holds no device. The item stays open as ``bitcell:lvs:garvis_tap``
+with a ``tool:`` reason. In its place ``test_taps_tie_the_bitcell_bodies`` in
+``tests/test_tap.py`` extracts a tap-bitcell-tap row with Magic and checks that
+each PU body lands on the VDD net and each NMOS body on the VSS net.
+
+Second review of the plan
+-------------------------
+
+All three cases hold for the plan, and none of their fixes is built yet.
+
+Case 1. The gap bench bisects its bitcell from one written state. With mismatch
+it can report the stronger state's DRV and read the gap far too high. The
+plan's gap bench writes one state. The bench is to bisect the same instance
+from both written states and keep the higher DRV, and it is tested on one seed
+skewed each way. This is open as ``garvis:gap:both_states``.
+
+Case 2. A canary that has flipped keeps its wrong value at any higher supply.
+The bank cannot write it again, so its failed count does not fall and the next
+standby entry stops early. The bank's contents in the plan list no write
+driver. Release 0.3 adds write drivers that reverse the bitline bias while
+``WL`` is high, a rewrite before each standby entry and after each supply
+increase, and a bench that fails a set, raises the supply, rewrites it and
+enters again. This is open as ``garvis:bank:rewrite``.
+
+Case 3. ``VCTRL`` has no source, reference or tolerance, and an error in it
+comes nearly one for one off the 30 mV gap. A ``VCTRL`` taken from a divider on
+VDD would shrink with the supply and make the canary fail late. ``VCTRL`` is to
+be defined relative to VSS with a stated error, and the gap bench is to run
+with the lowest level at the low end of that error. The block or user that
+supplies it is to be named. This is open as ``garvis:bank:vctrl_reference``.
