@@ -40,9 +40,11 @@ in ``signoff/pending``.
      - ``gmin`` of 1e-18 or lower and ``abstol`` of 1e-20 or lower in both
        configurations and in the sizer.
      - The ``[spice]`` options of ``signoff/bitcell.toml`` set
-       ``gmin=1e-18 abstol=1e-20`` for each sign-off run. open: the test that
-       DRV at ss_m40 moves by less than 2 mV with ``gmin`` a decade lower,
-       which needs bench ``drv`` (``garvis:tests:gmin_ss_m40``).
+       ``gmin=1e-18 abstol=1e-20`` for each sign-off run.
+       ``test_drv_at_ss_m40_holds_with_a_lower_gmin`` in ``tests/test_gmin.py``
+       runs bench ``drv`` at ss_m40 with mismatch seed 7 and gets 171.76 mV at
+       both 1e-18 and 1e-19. ``test_drv_at_ss_m40_moves_with_the_simulator_default``
+       shows the case itself: with 1e-12 the same deck gives 341.69 mV.
    * - 3
      - The first plan's estimates came to 96 to 176 minutes of CI on 2 cores,
        against a limit of 60.
@@ -52,10 +54,9 @@ in ``signoff/pending``.
        operating points, the pattern test at four corners with "c"
        parasitics, and no in-array DC rows.
      - ``runs/ci_times.md``, with each CI step's measured time and a 2-core
-       projection. open: the budget rows of ``drv``, ``gap``, ``canary`` and
-       the arrays, until those benches exist (``bitcell:spec:drv_mc``,
-       ``bitcell:spec:drv_gap``, ``garvis:stretch:canary_step``,
-       ``array:spec:pattern``).
+       projection. open: the budget rows of ``gap``, ``canary`` and the
+       arrays, until those benches exist (``bitcell:spec:drv_gap``,
+       ``garvis:stretch:canary_step``, ``array:spec:pattern``).
    * - 4
      - A ``.nodeset`` operating point read ``Q`` = ``QB`` = 144 mV at 160 mV
        on a balanced cell at tt_27 and put its DRV 20 mV high.
@@ -64,9 +65,14 @@ in ``signoff/pending``.
        ``QB`` by sign.
      - The write bench settles the cell with a transient from ``.ic``, not a
        ``.nodeset`` operating point, and compares ``Q`` with ``QB`` by sign
-       (template ``held.j2``, used by ``write.sp.j2``). open: agreement of the
-       held-state DRV with the signed SNM zero within 3 mV
-       (``garvis:tests:held_state_vs_snm_zero``).
+       (template ``held.j2``). The retention search (templates
+       ``retention.sp.j2`` and ``settle.j2``) writes each state through
+       switches that open after 1 ns, settles for 1 s and bisects the supply.
+       ``test_held_state_agrees_with_the_snm_zero`` in
+       ``tests/test_retention.py`` compares it with the SNM zero of bench
+       ``drv``: 197.00 against 198.25 mV (tt_27), 166.68 against 167.45 mV
+       (ss_m40), and 206.66/206.29, 261.16/261.01 and 279.61/279.76 mV for
+       seeds 1 to 3 at tt_27.
    * - 5
      - A cell already flipped at the top of the write bracket is not seen
        held, and the bisection returns about 1800 mV, which passes
@@ -146,17 +152,32 @@ with a ``tool:`` reason. In its place ``test_taps_tie_the_bitcell_bodies`` in
 ``tests/test_tap.py`` extracts a tap-bitcell-tap row with Magic and checks that
 each PU body lands on the VDD net and each NMOS body on the VSS net.
 
+Found while building
+--------------------
+
+A balanced cell below its DRV does not flip. It slides to its one
+equilibrium on ``Q`` = ``QB``, where a sign test still reads the written state.
+With the sign alone, the retention search put the nominal cell's DRV at 95 mV
+at tt_27, against an SNM zero of 198 mV. The settle step therefore also counts a
+state as lost when its split ends under 1% of the supply or falls by more than
+half between 0.1 s and 1 s. The same cell's signed SNM reads zero rather than
+negative below the DRV, so ``garvis.measure.drv`` extrapolates the zero from
+the two grid points above such a point (``test_drv_of_a_balanced_cell_extrapolates``).
+
 Second review of the plan
 -------------------------
 
-All three cases hold for the plan, and none of their fixes is built yet.
+All three cases hold for the plan. Only the bitcell half of case 1 is built.
 
 Case 1. The gap bench bisects its bitcell from one written state. With mismatch
 it can report the stronger state's DRV and read the gap far too high. The
-plan's gap bench writes one state. The bench is to bisect the same instance
-from both written states and keep the higher DRV, and it is tested on one seed
-skewed each way. This is open as ``garvis:gap:both_states``.
-
+retention search shows it at tt_27: with seed 1 the cell loses ``Q`` = 1 at
+206.66 mV and ``Q`` = 0 at 134.59 mV, so a bench that wrote only the 0 would
+read 72 mV low, and with seeds 2 and 3 one state is still held at 50 mV, the
+bottom of the bracket. The retention search bisects the same instance from
+both written states and keeps the higher supply, and the held-state test above
+covers seeds skewed each way. The gap bench is not built yet and must take its
+bitcell DRV this way. This is open as ``garvis:gap:both_states``.
 Case 2. A canary that has flipped keeps its wrong value at any higher supply.
 The bank cannot write it again, so its failed count does not fall and the next
 standby entry stops early. The bank's contents in the plan list no write
