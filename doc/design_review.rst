@@ -176,7 +176,7 @@ retention search shows it at tt_27: with seed 1 the cell loses ``Q`` = 1 at
 read 72 mV low, and with seeds 2 and 3 one state is still held at 50 mV, the
 bottom of the bracket. The retention search bisects the same instance from
 both written states and keeps the higher supply, and the held-state test above
-covers seeds skewed each way. The gap bench is not built yet and must take its
+covers seeds skewed each way (``test_drv_is_the_lost_state_for_seeds_skewed_each_way``: seed 2 at tt_27 keeps ``Q`` = 0, seed 7 at ss_m40 keeps ``Q`` = 1). The gap bench is not built yet and must take its
 bitcell DRV this way. This is open as ``garvis:gap:both_states``.
 Case 2. A canary that has flipped keeps its wrong value at any higher supply.
 The bank cannot write it again, so its failed count does not fall and the next

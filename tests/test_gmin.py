@@ -1,31 +1,14 @@
-import os
+def test_drv_at_ss_m40_holds_with_a_lower_gmin(tmp_path, simulate):
+    default = simulate("drv", tmp_path / "gmin18", "ss", -40, seed=7, options="gmin=1e-18 abstol=1e-20")
+    lower = simulate("drv", tmp_path / "gmin19", "ss", -40, seed=7, options="gmin=1e-19 abstol=1e-20")
+    values = (default, lower)
 
-import pytest
-
-from garvis import benches, post, spice
-
-NETLIST = "cells/garvis_bitcell.spice"
-
-
-def drv_at(folder, monkeypatch, gmin):
-    header = spice.header("ss", -40, seed=7, options=f"gmin={gmin} abstol=1e-20")
-    deck = benches.render("drv", header=header + "\n.include " + os.path.abspath(NETLIST))
-    spice.run(deck, folder)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    value = {}
-    monkeypatch.setattr("builtins.print", lambda text: value.setdefault("line", text))
-    assert post.main(["drv"]) == 0
-    name, number = value["line"].split(" = ")
-    assert name == "drv_mv"
-    return float(number)
+    assert 100 < default["drv_mv"] < 500, values
+    assert abs(default["drv_mv"] - lower["drv_mv"]) < 2.0, values
 
 
-def test_drv_at_ss_m40_holds_with_a_lower_gmin(tmp_path, monkeypatch):
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
-    default = drv_at(tmp_path / "gmin18", monkeypatch, "1e-18")
-    lower = drv_at(tmp_path / "gmin19", monkeypatch, "1e-19")
+def test_drv_at_ss_m40_moves_with_the_simulator_default(tmp_path, simulate):
+    default = simulate("drv", tmp_path / "gmin18", "ss", -40, seed=7, options="gmin=1e-18 abstol=1e-20")
+    loose = simulate("drv", tmp_path / "gmin12", "ss", -40, seed=7, options="gmin=1e-12 abstol=1e-20")
 
-    print_values = (default, lower)
-    assert 100 < default < 500, print_values
-    assert abs(default - lower) < 2.0, print_values
+    assert loose["drv_mv"] - default["drv_mv"] > 2.0, (default, loose)

@@ -1,30 +1,22 @@
-import os
-
 import pytest
-
-from garvis import benches, post, spice
-
-NETLIST = os.path.abspath("cells/garvis_bitcell.spice")
-
-
-def figures(bench, folder, monkeypatch, capsys, process, temp, seed):
-    deck = benches.render(bench, header=spice.header(process, temp, seed=seed) + f"\n.include {NETLIST}")
-    spice.run(deck, folder)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    capsys.readouterr()
-    assert post.main([bench]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
 @pytest.mark.parametrize("process, temp, seed", [
     ("tt", 27, None), ("ss", -40, None),
     ("tt", 27, 1), ("tt", 27, 2), ("tt", 27, 3),
 ])
-def test_held_state_agrees_with_the_snm_zero(tmp_path, monkeypatch, capsys, process, temp, seed):
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
-    held = figures("retention", tmp_path / "retention", monkeypatch, capsys, process, temp, seed)
-    butterfly = figures("drv", tmp_path / "drv", monkeypatch, capsys, process, temp, seed)
+def test_held_state_agrees_with_the_snm_zero(tmp_path, simulate, process, temp, seed):
+    held = simulate("retention", tmp_path / "retention", process, temp, seed)
+    butterfly = simulate("drv", tmp_path / "drv", process, temp, seed)
 
     assert abs(held["drv_mv"] - butterfly["drv_mv"]) <= 3.0, (held, butterfly)
+
+
+@pytest.mark.parametrize("process, temp, seed, lost, kept", [
+    ("tt", 27, 2, 1, 0), ("ss", -40, 7, 0, 1),
+])
+def test_drv_is_the_lost_state_for_seeds_skewed_each_way(tmp_path, simulate, process, temp, seed, lost, kept):
+    figures = simulate("retention", tmp_path / "retention", process, temp, seed)
+
+    assert f"state{kept}_mv" not in figures, figures
+    assert figures["drv_mv"] == figures[f"state{lost}_mv"], figures

@@ -1,0 +1,25 @@
+import os
+
+import pytest
+
+from garvis import benches, post, spice
+
+NETLIST = os.path.abspath("cells/garvis_bitcell.spice")
+
+
+@pytest.fixture
+def simulate(monkeypatch, capsys):
+    """Renders a bench with the kit's models, runs it and returns the figures its post script prints."""
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
+
+    def run(bench, folder, process, temp, seed=None, options=spice.OPTIONS):
+        header = spice.header(process, temp, seed=seed, options=options)
+        spice.run(benches.render(bench, header=header + f"\n.include {NETLIST}"), folder)
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        capsys.readouterr()
+        assert post.main([bench]) == 0
+        lines = capsys.readouterr().out.splitlines()
+        return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+    return run
