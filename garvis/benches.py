@@ -31,27 +31,37 @@ SETTINGS = {
     "retention_check": "0.1",   # the split at this time and at the end must not fall by more than half
     "retention_keep": 0.5,
     "retention_floor": 0.01,    # smallest split of a held state, as a share of the supply
+    "gap_top_mv": 1000,
+    "gap_bottom_mv": 50,
+    "gap_steps": 11,        # 950 mV / 2**11 = 0.46 mV
+    "replicas": 3,
 }
 
-BENCHES = ("hold", "read", "write", "drv", "retention")
+# the lowest canary set: a '0' cell and a '1' cell in each replica
+CANARIES = [{"name": f"c{state}r{replica}", "state": state, "replica": replica}
+            for replica in range(1, SETTINGS["replicas"] + 1) for state in (0, 1)]
+
+BENCHES = ("hold", "read", "write", "drv", "retention", "gap")
 
 
 def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
+                              lstrip_blocks=True, undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
 
 
-def render(name, header=""):
+def render(name, header="", sizing=None):
     template = environment().get_template(f"{name}.sp.j2")
-    return template.render(header=header, **SETTINGS)
+    vctrl = f"{sizing.vctrl_mv[0] / 1000:g}" if sizing is not None else "0"
+    return template.render(header=header, canaries=CANARIES, vctrl=vctrl, **SETTINGS)
 
 
-def write_all(folder="build/benches", header=""):
+def write_all(sizing, folder="build/benches", header=""):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in BENCHES:
         path = folder / f"{name}.sp"
-        path.write_text(render(name, header))
+        path.write_text(render(name, header, sizing))
         written.append(path)
     return written

@@ -7,7 +7,8 @@ from pathlib import Path
 KIT = "sky130"
 DEVICES = ("pd", "ax", "pu")
 MODELS = {"pd": "sky130_fd_pr__nfet_01v8", "ax": "sky130_fd_pr__nfet_01v8",
-          "pu": "sky130_fd_pr__pfet_01v8"}
+          "pu": "sky130_fd_pr__pfet_01v8", "header": "sky130_fd_pr__pfet_01v8"}
+CANARY_SETS = 8
 
 # model bin limits of nfet_01v8 and pfet_01v8, in um
 MIN_W = 0.42
@@ -30,6 +31,8 @@ class Sizing:
     pd: Device
     ax: Device
     pu: Device
+    header: Device
+    vctrl_mv: tuple
     tap_width: float
     path: Path
 
@@ -74,10 +77,11 @@ def load(path="design/sizing.toml"):
         raise SizingError(f"{path}: key kit is {kit!r}, but only {KIT!r} is installed")
 
     bitcell = _table(data, "bitcell", path)
+    canary = _table(data, "canary", path)
     devices = {}
-    for name in DEVICES:
-        where = f"bitcell.{name}"
-        table = bitcell.get(name)
+    for group, name in [("bitcell", name) for name in DEVICES] + [("canary", "header")]:
+        where = f"{group}.{name}"
+        table = (bitcell if group == "bitcell" else canary).get(name)
         if not isinstance(table, dict):
             raise SizingError(f"{path}: missing key {where}")
         w = _number(table, "w", where, path)
@@ -91,6 +95,18 @@ def load(path="design/sizing.toml"):
                 raise SizingError(f"{path}: key {where}.{key} = {value} is off the {GRID} um grid")
         devices[name] = Device(w, l)
 
+    settings = canary.get("vctrl_mv")
+    if settings is None:
+        raise SizingError(f"{path}: missing key canary.vctrl_mv")
+    if (not isinstance(settings, list) or len(settings) != CANARY_SETS
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in settings)):
+        raise SizingError(f"{path}: key canary.vctrl_mv must list {CANARY_SETS} numbers")
+    if any(not 0 <= value <= 1800 for value in settings):
+        raise SizingError(f"{path}: key canary.vctrl_mv must lie between 0 and 1800 mV")
+    if any(later <= earlier for earlier, later in zip(settings, settings[1:])):
+        raise SizingError(f"{path}: key canary.vctrl_mv must rise from set 0 to set {CANARY_SETS - 1}")
+
     tap = _table(data, "tap", path)
     tap_width = _number(tap, "width", "tap", path)
-    return Sizing(tap_width=tap_width, path=path, **devices)
+    return Sizing(tap_width=tap_width, path=path, vctrl_mv=tuple(float(value) for value in settings),
+                  **devices)

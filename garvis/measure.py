@@ -161,3 +161,18 @@ def drv(supplies, margins, flat):
                 return min(upper, max(lower, upper - upper_margin / slope))
         return lower + (upper - lower) * (-lower_margin) / (upper_margin - lower_margin)
     raise MeasureError(f"void search: the SNM stays positive down to {pairs[-1][0]:g}")
+
+
+def replica_drv(cells):
+    """A replica fails when either of its cells has: the higher cell DRV, None if neither fails."""
+    found = [value for value in cells if value is not None]
+    return max(found) if found else None
+
+
+def set_drv(replicas, needed=2):
+    """A set fails when needed of its replicas have failed: the needed-th highest replica DRV."""
+    found = sorted((value for value in replicas if value is not None), reverse=True)
+    if len(found) < needed:
+        raise MeasureError(f"only {len(found)} of {len(replicas)} replicas fail within the bracket, "
+                           f"so the set never fails")
+    return found[needed - 1]

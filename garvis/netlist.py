@@ -5,17 +5,24 @@ from pathlib import Path
 from . import design
 
 BITCELL_PORTS = ("BL", "BLB", "WL", "VDD", "VSS", "VPB", "VNB")
+CANARY_PORTS = ("BL", "BLB", "WL", "VCTRL", "VDD", "VSS", "VPB", "VNB")
 TAP_PORTS = ("VDD", "VSS")
 
-# name, device, drain, gate, source, body
-BITCELL_DEVICES = (
-    ("XPU1", "pu", "Q", "QB", "VDD", "VPB"),
-    ("XPD1", "pd", "Q", "QB", "VSS", "VNB"),
-    ("XAX1", "ax", "BL", "WL", "Q", "VNB"),
-    ("XPU2", "pu", "QB", "Q", "VDD", "VPB"),
-    ("XPD2", "pd", "QB", "Q", "VSS", "VNB"),
-    ("XAX2", "ax", "BLB", "WL", "QB", "VNB"),
-)
+
+def core_devices(supply):
+    """The 6T core as name, device, drain, gate, source, body; the pull-ups' sources on supply."""
+    return (
+        ("XPU1", "pu", "Q", "QB", supply, "VPB"),
+        ("XPD1", "pd", "Q", "QB", "VSS", "VNB"),
+        ("XAX1", "ax", "BL", "WL", "Q", "VNB"),
+        ("XPU2", "pu", "QB", "Q", supply, "VPB"),
+        ("XPD2", "pd", "QB", "Q", "VSS", "VNB"),
+        ("XAX2", "ax", "BLB", "WL", "QB", "VNB"),
+    )
+
+
+BITCELL_DEVICES = core_devices("VDD")
+CANARY_DEVICES = core_devices("VVDD") + (("XMH", "header", "VVDD", "VCTRL", "VDD", "VPB"),)
 
 
 def _banner(sizing):
@@ -40,13 +47,20 @@ def bitcell(sizing):
     return _banner(sizing) + "\n".join(lines) + "\n"
 
 
+def canary(sizing):
+    lines = [f".subckt garvis_canary {' '.join(CANARY_PORTS)}"]
+    lines += [device_line(*row, sizing) for row in CANARY_DEVICES]
+    lines.append(".ends garvis_canary")
+    return _banner(sizing) + "\n".join(lines) + "\n"
+
+
 def tap(sizing):
     # the ties are wires in LVS, so the tap holds no device
     return (_banner(sizing) + f".subckt garvis_tap {' '.join(TAP_PORTS)}\n"
             ".ends garvis_tap\n")
 
 
-CELLS = {"garvis_bitcell": bitcell, "garvis_tap": tap}
+CELLS = {"garvis_bitcell": bitcell, "garvis_canary": canary, "garvis_tap": tap}
 
 
 def write_all(sizing, folder="cells"):

@@ -21,6 +21,8 @@ def test_valid_file_loads():
     assert sizing.pd == design.Device(0.6, 0.16)
     assert sizing.ax == design.Device(0.45, 0.18)
     assert sizing.pu == design.Device(0.42, 0.2)
+    assert sizing.header == design.Device(0.5, 0.9)
+    assert sizing.vctrl_mv == (200, 240, 280, 320, 360, 400, 440, 480)
     assert sizing.tap_width == 0.48
     assert sizing.path == CASE
 
@@ -51,8 +53,13 @@ def test_garbled_toml(tmp_path):
     ("w = 0.6", "w = 0.602", "bitcell.pd.w"),
     ("l = 0.18", "l = 0.181", "bitcell.ax.l"),
     ('kit = "sky130"', 'kit = "nokit"', "kit"),
+    ("l = 0.9\n", "", "canary.header.l"),
+    ("vctrl_mv = [200, ", "vctrl_mv = [", "canary.vctrl_mv"),
+    ("240, 280", "280, 240", "canary.vctrl_mv"),
+    ("480]", "1801]", "canary.vctrl_mv"),
 ], ids=["missing-key", "not-a-number", "negative-width", "zero-width", "narrow-width",
-        "short-length", "off-grid-width", "off-grid-length", "other-kit"])
+        "short-length", "off-grid-width", "off-grid-length", "other-kit", "missing-header-key",
+        "seven-settings", "falling-settings", "setting-past-1800"])
 def test_bad_value_names_file_and_key(tmp_path, old, new, key):
     path = sizing_file(tmp_path, old, new)
 

@@ -14,3 +14,10 @@ l = 0.2
 
 [tap]
 width = 0.48
+
+[canary.header]
+w = 0.5
+l = 0.9
+
+[canary]
+vctrl_mv = [200, 240, 280, 320, 360, 400, 440, 480]
