@@ -25,12 +25,15 @@ SETTINGS = {
     "retention_top_mv": 500,
     "retention_bottom_mv": 50,
     "retention_steps": 10,  # 450 mV / 2**10 = 0.44 mV
-    "retention_step": "1m",
-    "retention_stop": "1",  # a cell 2 mV under its DRV can take milliseconds to flip when cold
-    "retention_max_step": "50m",
-    "retention_check": "0.1",   # the split at this time and at the end must not fall by more than half
+    # the held-state test settles for 1000 s: with its junction capacitance, a cell at ss_m40 near
+    # its DRV takes tens of seconds to leave a state it can't hold
+    "retention_step": "1",
+    "retention_stop": "1e3",
+    "retention_max_step": "50",
+    "retention_check": "100",   # the split at this time and at the end must not fall by more than half
     "retention_keep": 0.5,
     "retention_floor": 0.01,    # smallest split of a held state, as a share of the supply
+    "write_release": "11n",  # end of the ramp that opens the write switches
     "gap_top_mv": 1000,
     "gap_bottom_mv": 50,
     "gap_steps": 11,        # 950 mV / 2**11 = 0.46 mV

@@ -192,11 +192,76 @@ def bitcell_geometry(sizing):
         width, height, pad
 
 
+class LayoutError(ValueError):
+    pass
+
+
+def strips(sizing):
+    """Each diffusion strip as its pieces (left, right, width) and its regions between gates.
+
+    A region is (left, right, devices), where devices are (netlist name, terminal) pairs.
+    """
+    r = RULES
+    cut = r["licon.1"]
+    x, y, width, height, pad = bitcell_geometry(sizing)
+    pd, ax, pu = sizing.pd, sizing.ax, sizing.pu
+    step_left = round(x["g1"] - r["poly.7"], 3)
+    step_right = round(x["g2"] + pd.l + r["poly.7"], 3)
+    nmos = {
+        "pieces": [(x["diff_left"], step_left, ax.w), (step_left, step_right, pd.w),
+                   (step_right, x["diff_right"], ax.w)],
+        "regions": [
+            (x["diff_left"], x["ax1"], [("XAX1", "d")]),
+            (x["ax1"] + ax.l, x["g1"], [("XAX1", "s"), ("XPD1", "d")]),
+            (x["g1"] + pd.l, x["g2"], [("XPD1", "s"), ("XPD2", "s")]),
+            (x["g2"] + pd.l, x["ax2"], [("XPD2", "d"), ("XAX2", "s")]),
+            (x["ax2"] + ax.l, x["diff_right"], [("XAX2", "d")]),
+        ],
+    }
+    left, right = x["q"] - r["licon.5a"], x["qb"] + cut + r["licon.5a"]
+    pmos = {
+        "pieces": [(left, right, pu.w)],
+        "regions": [
+            (left, x["g1"], [("XPU1", "d")]),
+            (x["g1"] + pu.l, x["g2"], [("XPU1", "s"), ("XPU2", "s")]),
+            (x["g2"] + pu.l, right, [("XPU2", "d")]),
+        ],
+    }
+    return nmos, pmos
+
+
+def _outline(pieces, left, right):
+    """Area and perimeter of the strip between left and right; every piece sits on one baseline."""
+    clipped = [(max(a, left), min(b, right), w) for a, b, w in pieces if min(b, right) > max(a, left)]
+    area = sum((b - a) * w for a, b, w in clipped)
+    perimeter = 2 * sum(b - a for a, b, _ in clipped) + clipped[0][2] + clipped[-1][2]
+    perimeter += sum(abs(first[2] - second[2]) for first, second in zip(clipped, clipped[1:]))
+    return area, perimeter
+
+
+def junctions(sizing):
+    """Drain and source area and perimeter of each core device, as Magic extracts them.
+
+    A region between two gates is shared, so each device gets half of its area and perimeter.
+    """
+    found = {}
+    for strip in strips(sizing):
+        for left, right, devices in strip["regions"]:
+            area, perimeter = _outline(strip["pieces"], left, right)
+            for name, terminal in devices:
+                found.setdefault(name, {})[f"a{terminal}"] = round(area / len(devices), 6)
+                found[name][f"p{terminal}"] = round(perimeter / len(devices), 6)
+    return found
+
+
 def bitcell(sizing, name="garvis_bitcell"):
     r = RULES
     cut = r["licon.1"]
     x, y, width, height, pad = bitcell_geometry(sizing)
     pd, ax, pu = sizing.pd, sizing.ax, sizing.pu
+    if pu.l != pd.l:
+        raise LayoutError(f"a pull-up and its pull-down share one gate column, so pu.l ({pu.l}) "
+                          f"must equal pd.l ({pd.l})")
     cell = Cell(name, width, height)
 
     # WELLS

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import design
+from . import design, layout
 
 BITCELL_PORTS = ("BL", "BLB", "WL", "VDD", "VSS", "VPB", "VNB")
 CANARY_PORTS = ("BL", "BLB", "WL", "VCTRL", "VDD", "VSS", "VPB", "VNB")
@@ -34,22 +34,31 @@ def _number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def device_line(name, kind, drain, gate, source, body, sizing):
+def device_line(name, kind, drain, gate, source, body, sizing, junction=None):
     size = sizing.device(kind)
-    return (f"{name} {drain} {gate} {source} {body} {design.MODELS[kind]} "
+    line = (f"{name} {drain} {gate} {source} {body} {design.MODELS[kind]} "
             f"W={_number(size.w)} L={_number(size.l)}")
+    if junction:
+        line += "".join(f" {key.upper()}={junction[key]:g}" for key in ("ad", "as", "pd", "ps"))
+    return line
+
+
+def _devices(rows, sizing):
+    """Device lines with the drain and source geometry of the drawn core."""
+    junctions = layout.junctions(sizing)
+    return [device_line(*row, sizing, junctions.get(row[0])) for row in rows]
 
 
 def bitcell(sizing):
     lines = [f".subckt garvis_bitcell {' '.join(BITCELL_PORTS)}"]
-    lines += [device_line(*row, sizing) for row in BITCELL_DEVICES]
+    lines += _devices(BITCELL_DEVICES, sizing)
     lines.append(".ends garvis_bitcell")
     return _banner(sizing) + "\n".join(lines) + "\n"
 
 
 def canary(sizing):
     lines = [f".subckt garvis_canary {' '.join(CANARY_PORTS)}"]
-    lines += [device_line(*row, sizing) for row in CANARY_DEVICES]
+    lines += _devices(CANARY_DEVICES, sizing)
     lines.append(".ends garvis_canary")
     return _banner(sizing) + "\n".join(lines) + "\n"
 

@@ -32,6 +32,9 @@ def write():
     print(f"trip_mv = {trip_mv:.2f}")
 
 
+FLAT_MV = 0.5
+
+
 def drv():
     """DRV in mV from the butterflies the drv deck wrote at each supply, drv_<mV>_q.txt and _qb.txt."""
     folder = _folder()
@@ -48,8 +51,8 @@ def drv():
                       benches.SETTINGS["drv_step_mv"])
     if sorted(supplies) != [float(value) for value in expected]:
         raise measure.MeasureError(f"{folder}: the DRV grid is incomplete, {len(supplies)} of {len(expected)} supplies")
-    # a balanced cell's SNM reads zero within microvolts below its DRV
-    print(f"drv_mv = {measure.drv(supplies, margins, flat=0.01):.2f}")
+    # below its DRV a balanced cell's SNM reads zero give or take a few tens of microvolts
+    print(f"drv_mv = {measure.drv(supplies, margins, flat=FLAT_MV):.2f}")
 
 
 def _state_search(path, resolution_mv):

@@ -2,11 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from garvis import design, netlist
+from garvis import design, layout, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "sizing.toml"
-KINDS = {"XPU": "pu", "XPD": "pd", "XAX": "ax"}
+KINDS = {"XPU": "pu", "XPD": "pd", "XAX": "ax", "XMH": "header"}
 
 
 def cards(text):
@@ -17,8 +17,10 @@ def devices(text):
     rows = {}
     for fields in cards(text):
         if fields[0].startswith("X"):
-            name, drain, gate, source, body, model, width, length = fields
-            rows[name] = {"body": body, "model": model, "w": width, "l": length}
+            name, drain, gate, source, body, model, *parameters = fields
+            rows[name] = {"drain": drain, "gate": gate, "source": source, "body": body, "model": model}
+            rows[name].update((key.lower(), float(value)) for key, value in
+                              (parameter.split("=") for parameter in parameters))
     return rows
 
 
@@ -49,13 +51,54 @@ def test_bitcell_sizes_from_the_sizing_file(sizing):
     for name, row in rows.items():
         kind = KINDS[name[:3]]
         assert row["model"] == design.MODELS[kind], name
-        assert float(row["w"].removeprefix("W=")) == sizing.device(kind).w, name
-        assert float(row["l"].removeprefix("L=")) == sizing.device(kind).l, name
+        assert row["w"] == sizing.device(kind).w, name
+        assert row["l"] == sizing.device(kind).l, name
 
 
-def test_committed_bitcell_is_current(monkeypatch):
+def test_canary_core_and_header(sizing):
+    first = cards(netlist.canary(sizing))[0]
+    rows = devices(netlist.canary(sizing))
+    core = {name: row for name, row in rows.items() if name != "XMH"}
+
+    assert first == [".subckt", "garvis_canary", "BL", "BLB", "WL", "VCTRL", "VDD", "VSS", "VPB", "VNB"]
+    assert {name: {**row, "source": None} for name, row in core.items() if name.startswith("XPU")} == \
+        {name: {**row, "source": None} for name, row in devices(netlist.bitcell(sizing)).items()
+         if name.startswith("XPU")}
+    assert {core[name]["source"] for name in ("XPU1", "XPU2")} == {"VVDD"}
+    assert (rows["XMH"]["drain"], rows["XMH"]["gate"], rows["XMH"]["source"], rows["XMH"]["body"]) == \
+        ("VVDD", "VCTRL", "VDD", "VPB")
+    assert (rows["XMH"]["w"], rows["XMH"]["l"]) == (0.5, 0.9)
+
+
+def test_junctions_of_the_bitline_contact():
+    sizing = design.load(ROOT / "design" / "sizing.toml")
+    rows = devices(netlist.bitcell(sizing))
+    x, _, _, _, _ = layout.bitcell_geometry(sizing)
+    length = x["ax1"] - x["diff_left"]
+
+    assert rows["XAX1"]["ad"] == pytest.approx(length * sizing.ax.w)
+    assert rows["XAX1"]["pd"] == pytest.approx(2 * (length + sizing.ax.w))
+
+
+def test_shared_junction_is_halved():
+    sizing = design.load(ROOT / "design" / "sizing.toml")
+    rows = devices(netlist.bitcell(sizing))
+    x, _, _, _, _ = layout.bitcell_geometry(sizing)
+    length = x["g2"] - x["g1"] - sizing.pd.l
+
+    assert rows["XPD1"]["as"] == pytest.approx(length * sizing.pd.w / 2)
+    assert rows["XPD2"]["as"] == rows["XPD1"]["as"]
+
+
+def test_layout_refuses_unequal_gate_lengths(sizing):
+    with pytest.raises(layout.LayoutError, match="pu.l"):
+        layout.bitcell(sizing)
+
+
+@pytest.mark.parametrize("cell", sorted(netlist.CELLS))
+def test_committed_netlist_is_current(monkeypatch, cell):
     monkeypatch.chdir(ROOT)
 
-    expected = netlist.bitcell(design.load("design/sizing.toml"))
+    expected = netlist.CELLS[cell](design.load("design/sizing.toml"))
 
-    assert (ROOT / "cells" / "garvis_bitcell.spice").read_text() == expected
+    assert (ROOT / "cells" / f"{cell}.spice").read_text() == expected

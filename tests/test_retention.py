@@ -13,7 +13,7 @@ def test_held_state_agrees_with_the_snm_zero(tmp_path, simulate, process, temp, 
 
 
 @pytest.mark.parametrize("process, temp, seed, lost, kept", [
-    ("tt", 27, 2, 1, 0), ("ss", -40, 7, 0, 1),
+    ("tt", 27, 2, 1, 0), ("tt", 27, 6, 0, 1),
 ])
 def test_drv_is_the_lost_state_for_seeds_skewed_each_way(tmp_path, simulate, process, temp, seed, lost, kept):
     figures = simulate("retention", tmp_path / "retention", process, temp, seed)

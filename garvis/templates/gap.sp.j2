@@ -1,31 +1,37 @@
 * garvis gap: bitcell DRV from both written states and the DRVs of one canary set at the lowest VCTRL
 {{ header }}
-* one supply for each cell, so that every cell is bisected in the same transients
-vctrl vctrl 0 {{ vctrl }}
+* one supply for each cell, so that every cell is bisected in the same transients. The sources are
+* Norton pairs through 1 ohm: with abstol at 1e-20 the branch currents of voltage sources never
+* converged in the first picoseconds of the transient
+ictrl 0 vctrl {{ vctrl }}
+rctrl vctrl 0 1
 xbit sbit sbit 0 sbit 0 sbit 0 garvis_bitcell
-vsbit sbit 0 {{ gap_top_mv / 1000 }}
+isbit 0 sbit {{ gap_top_mv / 1000 }}
+rsbit sbit 0 1
 {% for cell in canaries %}
 {% if cell.state == 0 %}
 x{{ cell.name }} s{{ cell.name }} 0 0 vctrl s{{ cell.name }} 0 s{{ cell.name }} 0 garvis_canary
 {% else %}
 x{{ cell.name }} 0 s{{ cell.name }} 0 vctrl s{{ cell.name }} 0 s{{ cell.name }} 0 garvis_canary
 {% endif %}
-vs{{ cell.name }} s{{ cell.name }} 0 {{ gap_top_mv / 1000 }}
+is{{ cell.name }} 0 s{{ cell.name }} {{ gap_top_mv / 1000 }}
+rs{{ cell.name }} s{{ cell.name }} 0 1
 {% endfor %}
 
-* the switches write each cell during the initial operating point and open after a nanosecond
-vwritec writec 0 pwl(0 1 1n 1 1.001n 0)
-vwrite1 write1 0 pwl(0 1 1n 1 1.001n 0)
+* the switches write each cell during the initial operating point and open over 10 ns; an abrupt
+* opening stalled the time step at cold corners
+vwritec writec 0 pwl(0 1 1n 1 {{ write_release }} 0)
+vwrite1 write1 0 pwl(0 1 1n 1 {{ write_release }} 0)
 vwrite0 write0 0 0
-sbit1q sbit xbit.q write1 0 writer
-sbit1qb xbit.qb 0 write1 0 writer
-sbit0q xbit.q 0 write0 0 writer
-sbit0qb sbit xbit.qb write0 0 writer
+abit1q %vd(write1 0) %gd(sbit xbit.q) writer
+abit1qb %vd(write1 0) %gd(xbit.qb 0) writer
+abit0q %vd(write0 0) %gd(xbit.q 0) writer
+abit0qb %vd(write0 0) %gd(sbit xbit.qb) writer
 {% for cell in canaries %}
-s{{ cell.name }}h s{{ cell.name }} x{{ cell.name }}.{{ "qb" if cell.state == 0 else "q" }} writec 0 writer
-s{{ cell.name }}l x{{ cell.name }}.{{ "q" if cell.state == 0 else "qb" }} 0 writec 0 writer
+a{{ cell.name }}h %vd(writec 0) %gd(s{{ cell.name }} x{{ cell.name }}.{{ "qb" if cell.state == 0 else "q" }}) writer
+a{{ cell.name }}l %vd(writec 0) %gd(x{{ cell.name }}.{{ "q" if cell.state == 0 else "qb" }} 0) writer
 {% endfor %}
-.model writer sw vt=0.5 vh=0 ron={{ tie }} roff={{ open }}
+.model writer aswitch(cntl_off=0 cntl_on=1 r_off={{ open }} r_on={{ tie }} log=TRUE)
 
 .control
 {% set cells = [{"name": "bit", "state": 1}] + canaries %}
@@ -33,7 +39,7 @@ s{{ cell.name }}l x{{ cell.name }}.{{ "q" if cell.state == 0 else "qb" }} 0 writ
 * PASS WITH THE BITCELL WRITTEN TO {{ pass_state }}
 {% if pass_state == 0 %}
 alter @vwrite1[pwl] = [ 0 0 1n 0 ]
-alter @vwrite0[pwl] = [ 0 1 1n 1 1.001n 0 ]
+alter @vwrite0[pwl] = [ 0 1 1n 1 {{ write_release }} 0 ]
 {% endif %}
 {% set searched = cells if pass_state == 1 else [{"name": "bit", "state": 0}] %}
 {% for cell in searched %}
@@ -53,7 +59,7 @@ while step < {{ gap_steps }}
     end
   end
   let supply = try_{{ cell.name }} / 1000
-  alter vs{{ cell.name }} dc = $&supply
+  alter is{{ cell.name }} dc = $&supply
 {% endfor %}
   tran {{ retention_step }} {{ retention_stop }} 0 {{ retention_max_step }}
 {% for cell in searched %}
