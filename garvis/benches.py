@@ -32,19 +32,11 @@ SETTINGS = {
     "retention_max_step": "50",
     "retention_check": "100",   # the split at this time and at the end must not fall by more than half
     "retention_keep": 0.5,
+    "write_release": "11n",     # end of the ramp that opens the write switches
     "retention_floor": 0.01,    # smallest split of a held state, as a share of the supply
-    "write_release": "11n",  # end of the ramp that opens the write switches
-    "gap_top_mv": 1000,
-    "gap_bottom_mv": 50,
-    "gap_steps": 11,        # 950 mV / 2**11 = 0.46 mV
-    "replicas": 3,
 }
 
-# the lowest canary set: a '0' cell and a '1' cell in each replica
-CANARIES = [{"name": f"c{state}r{replica}", "state": state, "replica": replica}
-            for replica in range(1, SETTINGS["replicas"] + 1) for state in (0, 1)]
-
-BENCHES = ("hold", "read", "write", "drv", "retention", "gap")
+BENCHES = ("hold", "read", "write", "drv", "retention")
 
 
 def environment():
@@ -53,18 +45,17 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def render(name, header="", sizing=None):
+def render(name, header=""):
     template = environment().get_template(f"{name}.sp.j2")
-    vctrl = f"{sizing.vctrl_mv[0] / 1000:g}" if sizing is not None else "0"
-    return template.render(header=header, canaries=CANARIES, vctrl=vctrl, **SETTINGS)
+    return template.render(header=header, **SETTINGS)
 
 
-def write_all(sizing, folder="build/benches", header=""):
+def write_all(folder="build/benches", header=""):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in BENCHES:
         path = folder / f"{name}.sp"
-        path.write_text(render(name, header, sizing))
+        path.write_text(render(name, header))
         written.append(path)
     return written

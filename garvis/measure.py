@@ -164,15 +164,7 @@ def drv(supplies, margins, flat):
 
 
 def replica_drv(cells):
-    """A replica fails when either of its cells has: the higher cell DRV, None if neither fails."""
+    """A cell, or a canary replica, fails when either of its states does: the higher DRV, or None
+    where no state is lost within the bracket."""
     found = [value for value in cells if value is not None]
     return max(found) if found else None
-
-
-def set_drv(replicas, needed=2):
-    """A set fails when needed of its replicas have failed: the needed-th highest replica DRV."""
-    found = sorted((value for value in replicas if value is not None), reverse=True)
-    if len(found) < needed:
-        raise MeasureError(f"only {len(found)} of {len(replicas)} replicas fail within the bracket, "
-                           f"so the set never fails")
-    return found[needed - 1]

@@ -63,25 +63,6 @@ def _state_search(path, resolution_mv):
     return measure.search_result(records, resolution_mv)
 
 
-def gap():
-    """Bitcell DRV from both states, the lowest canary set's DRV by the 2-of-3 vote, and their gap."""
-    folder = _folder()
-    settings = benches.SETTINGS
-    resolution_mv = (settings["gap_top_mv"] - settings["gap_bottom_mv"]) / 2 ** settings["gap_steps"]
-    states = [_state_search(folder / f"gap_bit_{state}.txt", resolution_mv) for state in (1, 0)]
-    bitcell = measure.replica_drv(states)
-    if bitcell is None:
-        raise measure.MeasureError("the bitcell holds both states down to the bottom of the bracket")
-    replicas = []
-    for replica in range(1, settings["replicas"] + 1):
-        cells = [_state_search(folder / f"gap_c{state}r{replica}.txt", resolution_mv) for state in (0, 1)]
-        replicas.append(measure.replica_drv(cells))
-    canary = measure.set_drv(replicas)
-    print(f"bitcell_drv_mv = {bitcell:.2f}")
-    print(f"canary_drv_mv = {canary:.2f}")
-    print(f"drv_gap_mv = {canary - bitcell:.2f}")
-
-
 def retention():
     """DRV in mV as the higher of the two written states' supplies at which the state is lost.
 
@@ -102,7 +83,8 @@ def retention():
     print(f"drv_mv = {max(found.values()):.2f}")
 
 
-POSTS = {"hold": lambda: butterfly("hold"), "read": lambda: butterfly("read"), "write": write, "drv": drv, "retention": retention, "gap": gap}
+POSTS = {"hold": lambda: butterfly("hold"), "read": lambda: butterfly("read"), "write": write,
+         "drv": drv, "retention": retention}
 
 
 def main(argv=None):

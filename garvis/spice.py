@@ -59,6 +59,8 @@ def run(deck, folder, timeout=600):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
     path.write_text(deck)
+    # the kit's models are written for ngspice's HSPICE-compatible mode
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
     log = folder / "run.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,

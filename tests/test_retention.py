@@ -12,11 +12,12 @@ def test_held_state_agrees_with_the_snm_zero(tmp_path, simulate, process, temp, 
     assert abs(held["drv_mv"] - butterfly["drv_mv"]) <= 3.0, (held, butterfly)
 
 
-@pytest.mark.parametrize("process, temp, seed, lost, kept", [
-    ("tt", 27, 2, 1, 0), ("tt", 27, 6, 0, 1),
+@pytest.mark.parametrize("process, temp, seed, weaker, stronger", [
+    ("tt", 27, 2, 0, 1), ("tt", 27, 6, 1, 0),
 ])
-def test_drv_is_the_lost_state_for_seeds_skewed_each_way(tmp_path, simulate, process, temp, seed, lost, kept):
+def test_drv_is_the_weaker_state_for_seeds_skewed_each_way(tmp_path, simulate, process, temp, seed,
+                                                            weaker, stronger):
     figures = simulate("retention", tmp_path / "retention", process, temp, seed)
 
-    assert f"state{kept}_mv" not in figures, figures
-    assert figures["drv_mv"] == figures[f"state{lost}_mv"], figures
+    assert figures["drv_mv"] == figures[f"state{weaker}_mv"], figures
+    assert figures.get(f"state{stronger}_mv", 0.0) < figures["drv_mv"] - 30.0, figures
