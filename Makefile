@@ -1,7 +1,7 @@
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = garvis_bitcell garvis_tap
+CELLS = garvis_bitcell garvis_canary garvis_tap
 # post scripts call python3, which must be the one with the package installed
 SIGNOFF = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 

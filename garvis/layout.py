@@ -239,13 +239,23 @@ def _outline(pieces, left, right):
     return area, perimeter
 
 
+def header_strip(sizing):
+    h, _ = canary_geometry(sizing)
+    header = sizing.header
+    return {
+        "pieces": [(h["diff_left"], h["diff_right"], header.w)],
+        "regions": [(h["diff_left"], h["gate"], [("XMH", "d")]),
+                    (h["gate"] + header.l, h["diff_right"], [("XMH", "s")])],
+    }
+
+
 def junctions(sizing):
-    """Drain and source area and perimeter of each core device, as Magic extracts them.
+    """Drain and source area and perimeter of each device, as Magic extracts them.
 
     A region between two gates is shared, so each device gets half of its area and perimeter.
     """
     found = {}
-    for strip in strips(sizing):
+    for strip in (*strips(sizing), header_strip(sizing)):
         for left, right, devices in strip["regions"]:
             area, perimeter = _outline(strip["pieces"], left, right)
             for name, terminal in devices:
@@ -254,15 +264,23 @@ def junctions(sizing):
     return found
 
 
-def bitcell(sizing, name="garvis_bitcell"):
+def _check_gate_columns(sizing):
+    if sizing.pu.l != sizing.pd.l:
+        raise LayoutError(f"a pull-up and its pull-down share one gate column, so pu.l "
+                          f"({sizing.pu.l}) must equal pd.l ({sizing.pd.l})")
+
+
+def _core(cell, sizing):
+    """The 6T core, rails, wells, bitlines and wordline, all but the pull-ups' supply connection.
+
+    The bitcell and the canary both draw their core here, so the canary's is exactly the
+    bitcell's. Ports BL, BLB and WL take numbers 1 to 3.
+    """
     r = RULES
     cut = r["licon.1"]
-    x, y, width, height, pad = bitcell_geometry(sizing)
+    x, y, _, height, pad = bitcell_geometry(sizing)
     pd, ax, pu = sizing.pd, sizing.ax, sizing.pu
-    if pu.l != pd.l:
-        raise LayoutError(f"a pull-up and its pull-down share one gate column, so pu.l ({pu.l}) "
-                          f"must equal pd.l ({pd.l})")
-    cell = Cell(name, width, height)
+    width = cell.width
 
     # WELLS
     cell.paint("nwell", 0, y["nwell"], width, height)
@@ -318,15 +336,12 @@ def bitcell(sizing, name="garvis_bitcell"):
     for left, bottom in ((gate1_contact, row_a), (gate2_contact, row_b)):
         cell.paint("li", left, bottom - r["li.5"], left + cut, bottom + cut + r["li.5"])
 
-    # SUPPLIES
+    # RAILS AND VSS
     rail = y["rail"]
     cell.paint("m1", 0, 0, width, rail)
     cell.paint("m1", 0, height - rail, width, height)
-    rail_cut = y["rail_cut"]
     cell.paint("li", x["supply"], 0, x["supply"] + cut, y["ncontact"] + cut)
-    contact(cell, "mcon", x["supply"], rail_cut)
-    cell.paint("li", x["supply"], y["pcontact"], x["supply"] + cut, height)
-    contact(cell, "mcon", x["supply"], height - rail_cut - r["ct.1"])
+    contact(cell, "mcon", x["supply"], y["rail_cut"])
 
     # BITLINES
     via = 0.26
@@ -349,18 +364,99 @@ def bitcell(sizing, name="garvis_bitcell"):
     contact(cell, "pc", wl_x, y["wl_contact"])
     cell.paint("li", wl_x - r["li.5"] - 0.01, y["wl_contact"], wl_x + cut + r["li.5"] + 0.01,
                y["wl_contact"] + cut)
-
-    # LABELS
     cell.label("WL", "li", wl_x, y["wl_contact"], wl_x + cut, y["wl_contact"] + cut, port=3)
-    # well labels stay clear of the rail labels, so that each port command finds its own
-    middle = width / 2
-    cell.label("VDD", "m1", middle - 0.05, height - rail + 0.05, middle + 0.05, height - 0.05,
-               port=4, use="power")
-    cell.label("VSS", "m1", middle - 0.05, 0.05, middle + 0.05, rail - 0.05, port=5, use="ground")
-    cell.label("VPB", "nwell", 0.05, y["nwell"] + 0.05, 0.15, y["nwell"] + 0.1, port=6, use="power")
-    cell.label("VNB", "pwell", 0.05, rail + 0.05, 0.15, rail + 0.1, port=7, use="ground")
     cell.label("Q", "li", x["q"], row_b, x["q"] + cut, row_b + cut)
     cell.label("QB", "li", x["qb"], row_a, x["qb"] + cut, row_a + cut)
+
+
+def _supply_labels(cell, y, first_port):
+    """VDD, VSS, VPB and VNB, numbered from first_port."""
+    rail, height = y["rail"], cell.height
+    # well labels stay clear of the rail labels, so that each port command finds its own
+    middle = round(cell.width / 2, 3)
+    cell.label("VDD", "m1", middle - 0.05, height - rail + 0.05, middle + 0.05, height - 0.05,
+               port=first_port, use="power")
+    cell.label("VSS", "m1", middle - 0.05, 0.05, middle + 0.05, rail - 0.05, port=first_port + 1,
+               use="ground")
+    cell.label("VPB", "nwell", 0.05, y["nwell"] + 0.05, 0.15, y["nwell"] + 0.1,
+               port=first_port + 2, use="power")
+    cell.label("VNB", "pwell", 0.05, rail + 0.05, 0.15, rail + 0.1, port=first_port + 3,
+               use="ground")
+
+
+def bitcell(sizing, name="garvis_bitcell"):
+    _check_gate_columns(sizing)
+    cut = RULES["licon.1"]
+    x, y, width, height, pad = bitcell_geometry(sizing)
+    cell = Cell(name, width, height)
+    _core(cell, sizing)
+
+    # PULL-UPS TO THE VDD RAIL
+    cell.paint("li", x["supply"], y["pcontact"], x["supply"] + cut, height)
+    contact(cell, "mcon", x["supply"], height - y["rail_cut"] - RULES["ct.1"])
+    _supply_labels(cell, y, 4)
+    return cell
+
+
+def canary_geometry(sizing):
+    """The header's columns, right of the bitcell core, and the canary's width."""
+    r = RULES
+    cut = r["licon.1"]
+    x, y, core_width, height, pad = bitcell_geometry(sizing)
+    header = sizing.header
+    h = {}
+    h["diff_left"] = core_width
+    h["drain"] = h["diff_left"] + r["licon.5a"]
+    h["gate"] = h["drain"] + cut + r["licon.11"]
+    h["source"] = h["gate"] + header.l + r["licon.11"]
+    h["diff_right"] = h["source"] + cut + r["licon.5a"]
+    width = snap(h["diff_right"] + max(r["difftap.3"] / 2, r["difftap.8"]))
+    return {key: round(value, 3) for key, value in h.items()}, width
+
+
+def canary(sizing, name="garvis_canary"):
+    """The bitcell core with the header MH from VDD to VVDD, its gate on VCTRL."""
+    _check_gate_columns(sizing)
+    r = RULES
+    cut = r["licon.1"]
+    x, y, core_width, height, pad = bitcell_geometry(sizing)
+    h, width = canary_geometry(sizing)
+    header = sizing.header
+    if header.w > y["pdiff_top"] - y["pdiff"] + 2 * r["poly.8"]:
+        raise LayoutError(f"the header's width {header.w} does not fit the pull-up band")
+    cell = Cell(name, width, height)
+    _core(cell, sizing)
+
+    # HEADER
+    # its diffusion sits in the pull-up band with the same bottom edge
+    top = y["pdiff"] + header.w
+    contact_y = round(y["pdiff"] + (header.w - cut) / 2, 3)
+    cell.paint("pdiff", h["diff_left"], y["pdiff"], h["diff_right"], top)
+    for key in ("drain", "source"):
+        contact(cell, "pdc", h[key], contact_y)
+        diffusion_pad(cell, h[key], contact_y)
+    gate_contact = y["row_b"]
+    cell.paint("poly", h["gate"], gate_contact - r["licon.8"], h["gate"] + header.l, top + r["poly.8"])
+    gate_x = round(h["gate"] + (header.l - cut) / 2, 3)
+    contact(cell, "pc", gate_x, gate_contact)
+    cell.paint("li", gate_x, gate_contact - r["li.5"], gate_x + cut, gate_contact + cut + r["li.5"])
+    cell.label("VCTRL", "li", gate_x, gate_contact, gate_x + cut, gate_contact + cut, port=4)
+
+    # HEADER SOURCE TO THE VDD RAIL
+    cell.paint("li", h["source"], contact_y, h["source"] + cut, height)
+    contact(cell, "mcon", h["source"], height - y["rail_cut"] - r["ct.1"])
+
+    # VVDD ON METAL1
+    # the pull-ups' source pad reaches down past the PMOS contact row to land an mcon that keeps
+    # m1.2 from the VDD rail
+    below = round(y["row_b"] + cut + r["li.5"] + r["li.3"], 3)
+    for left in (x["supply"], h["drain"]):
+        cell.paint("li", left, below, left + cut, contact_y + cut)
+        contact(cell, "mcon", left, below)
+    cell.paint("m1", x["supply"] - r["m1.5"], below - r["m1.4"], h["drain"] + cut + r["m1.5"],
+               below + cut + r["m1.4"])
+    cell.label("VVDD", "m1", h["drain"], below, h["drain"] + cut, below + cut)
+    _supply_labels(cell, y, 5)
     return cell
 
 
@@ -407,7 +503,7 @@ def tap(sizing, name="garvis_tap"):
     return cell
 
 
-CELLS = ("garvis_bitcell", "garvis_tap")
+CELLS = ("garvis_bitcell", "garvis_canary", "garvis_tap")
 SITE = "garvis_row"
 SITE_WIDTH = 0.01
 
@@ -422,7 +518,7 @@ def write_all(sizing, folder="build/layout", mag_folder="build/mag", gds_folder=
     folder = Path(folder)
     for sub in (folder, mag_folder, gds_folder, lef_folder):
         Path(sub).mkdir(parents=True, exist_ok=True)
-    cells = (bitcell(sizing), tap(sizing))
+    cells = (bitcell(sizing), canary(sizing), tap(sizing))
     written = []
     for cell in cells:
         path = folder / f"{cell.name}.tcl"
