@@ -42,9 +42,9 @@ in ``signoff/pending``.
      - The ``[spice]`` options of ``signoff/bitcell.toml`` set
        ``gmin=1e-18 abstol=1e-20`` for each sign-off run.
        ``test_drv_at_ss_m40_holds_with_a_lower_gmin`` in ``tests/test_gmin.py``
-       runs bench ``drv`` at ss_m40 with mismatch seed 7 and gets 171.76 mV at
-       both 1e-18 and 1e-19. ``test_drv_at_ss_m40_moves_with_the_simulator_default``
-       shows the case itself: with 1e-12 the same deck gives 341.69 mV.
+       runs bench ``drv`` at ss_m40 with mismatch seed 7 and gets 190.57 mV at
+       1e-18 and 190.56 mV at 1e-19. ``test_drv_at_ss_m40_moves_with_the_simulator_default``
+       shows the case itself: with 1e-12 the same deck gives 367.87 mV.
    * - 3
      - The first plan's estimates came to 96 to 176 minutes of CI on 2 cores,
        against a limit of 60.
@@ -67,12 +67,12 @@ in ``signoff/pending``.
        ``.nodeset`` operating point, and compares ``Q`` with ``QB`` by sign
        (template ``held.j2``). The retention search (templates
        ``retention.sp.j2`` and ``settle.j2``) writes each state through
-       switches that open after 1 ns, settles for 1 s and bisects the supply.
-       ``test_held_state_agrees_with_the_snm_zero`` in
+       switches that open over 10 ns, settles for 1000 s and bisects the
+       supply. ``test_held_state_agrees_with_the_snm_zero`` in
        ``tests/test_retention.py`` compares it with the SNM zero of bench
-       ``drv``: 197.00 against 198.25 mV (tt_27), 166.68 against 167.45 mV
-       (ss_m40), and 206.66/206.29, 261.16/261.01 and 279.61/279.76 mV for
-       seeds 1 to 3 at tt_27.
+       ``drv`` on the schematic: 197.00 against 198.26 mV (tt_27), 86.25
+       against 88.10 mV (ss_m40), and 291.48/291.50, 225.12/225.14 and
+       243.58/243.53 mV for seeds 1 to 3 at tt_27.
    * - 5
      - A cell already flipped at the top of the write bracket is not seen
        held, and the bisection returns about 1800 mV, which passes
@@ -155,14 +155,36 @@ each PU body lands on the VDD net and each NMOS body on the VSS net.
 Found while building
 --------------------
 
-A balanced cell below its DRV does not flip. It slides to its one
-equilibrium on ``Q`` = ``QB``, where a sign test still reads the written state.
-With the sign alone, the retention search put the nominal cell's DRV at 95 mV
-at tt_27, against an SNM zero of 198 mV. The settle step therefore also counts a
-state as lost when its split ends under 1% of the supply or falls by more than
-half between 0.1 s and 1 s. The same cell's signed SNM reads zero rather than
-negative below the DRV, so ``garvis.measure.drv`` extrapolates the zero from
-the two grid points above such a point (``test_drv_of_a_balanced_cell_extrapolates``).
+* A balanced cell below its DRV does not flip. It slides to its one
+  equilibrium on ``Q`` = ``QB``, where a sign test still reads the written
+  state. With the sign alone, the retention search put the nominal cell's DRV
+  at 95 mV at tt_27, against an SNM zero of 198 mV. The settle step therefore
+  also counts a state as lost when its split ends under 1% of the supply or
+  falls by more than half between 100 s and 1000 s. The same cell's signed SNM
+  reads zero, give or take a few tens of microvolts, below its DRV, so
+  ``garvis.measure.drv`` extrapolates the zero from the two grid points above
+  such a point (``test_drv_of_a_balanced_cell_extrapolates``).
+* The first netlists gave the devices no drain and source areas. At ss_m40 the
+  schematic's DRV was then 167 mV against 100 mV for the extracted cell,
+  because the junctions carry a large share of the leakage when cold. The
+  netlister now takes each device's areas and perimeters from the layout
+  generator's own geometry, and they equal Magic's extraction
+  (``test_junctions_of_the_bitline_contact``, ``test_shared_junction_is_halved``).
+* The kit's models are meant for ngspice's HSPICE-compatible mode, which
+  sign-off sets. Our own runs set it too. Without it the nominal DRV at ss_m40
+  read 105.7 mV instead of 88.1 mV, and the mismatch draws differ.
+* At ss_m40 a cell close to its DRV takes tens of seconds to leave a state it
+  can't hold, so the retention search settles for 1000 s of simulated time.
+  With a settle of 1 s the nominal cell at ss_m40 held both states down to
+  50 mV, the bottom of the bracket.
+* The gap bench is not built yet, because no held-state test found so far is
+  both robust and fast enough for its 750 runs. Releasing the write switches
+  step by step in a DC sweep landed the nominal cell on its metastable point
+  (``Q`` = ``QB`` = 331 mV at a 500 mV supply, tt_27). A transient settle is
+  robust, but the canary's VVDD node droops slowly when cold, and a deck with
+  the bitcell and the six cells of a set took about 30 s a run. Run alone at
+  tt_m40 with VCTRL at 300 mV, one '0' canary held its state at 600 mV and
+  lost it at 500 mV, settled for 1e3, 1e4 or 1e5 s alike.
 
 Second review of the plan
 -------------------------
@@ -171,13 +193,16 @@ All three cases hold for the plan. Only the bitcell half of case 1 is built.
 
 Case 1. The gap bench bisects its bitcell from one written state. With mismatch
 it can report the stronger state's DRV and read the gap far too high. The
-retention search shows it at tt_27: with seed 1 the cell loses ``Q`` = 1 at
-206.66 mV and ``Q`` = 0 at 134.59 mV, so a bench that wrote only the 0 would
-read 72 mV low, and with seeds 2 and 3 one state is still held at 50 mV, the
+retention search shows it at tt_27. With seed 2 the cell loses ``Q`` = 0 at
+225.12 mV and ``Q`` = 1 at 68.68 mV, so a bench that wrote only the 1 would
+read 156 mV low, and with seed 1 the cell still holds ``Q`` = 0 at 50 mV, the
 bottom of the bracket. The retention search bisects the same instance from
-both written states and keeps the higher supply, and the held-state test above
-covers seeds skewed each way (``test_drv_is_the_lost_state_for_seeds_skewed_each_way``: seed 2 at tt_27 keeps ``Q`` = 0, seed 7 at ss_m40 keeps ``Q`` = 1). The gap bench is not built yet and must take its
-bitcell DRV this way. This is open as ``garvis:gap:both_states``.
+both written states and keeps the higher supply.
+``test_drv_is_the_weaker_state_for_seeds_skewed_each_way`` covers a seed
+whose weaker state is 0 (seed 2) and one whose weaker state is 1 (seed 6).
+The gap bench is not built yet and must take its bitcell DRV this way. This is
+open as ``garvis:gap:both_states``.
+
 Case 2. A canary that has flipped keeps its wrong value at any higher supply.
 The bank cannot write it again, so its failed count does not fall and the next
 standby entry stops early. The bank's contents in the plan list no write
