@@ -34,9 +34,19 @@ SETTINGS = {
     "retention_keep": 0.5,
     "write_release": "11n",     # end of the ramp that opens the write switches
     "retention_floor": 0.01,    # smallest split of a held state, as a share of the supply
+    "gap_bitcell_top_mv": 700,
+    "gap_bitcell_bottom_mv": 50,
+    "gap_canary_top_mv": 1000,
+    "gap_canary_bottom_mv": 200,
+    "gap_steps": 8,         # 800 mV / 2**8 = 3.1 mV at worst; the gap rows ask for 30 mV
+    "replicas": 3,
 }
 
-BENCHES = ("hold", "read", "write", "drv", "retention")
+# the lowest canary set: a '0' cell and a '1' cell in each replica
+CANARIES = [{"name": f"c{state}r{replica}", "state": state, "replica": replica}
+            for replica in range(1, SETTINGS["replicas"] + 1) for state in (0, 1)]
+
+BENCHES = ("hold", "read", "write", "drv", "retention", "gap")
 
 
 def environment():
@@ -45,17 +55,19 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def render(name, header=""):
+def render(name, sizing, header=""):
+    """A deck; the canaries' VCTRL is the lowest setting of the sizing file, fixed against VSS."""
     template = environment().get_template(f"{name}.sp.j2")
-    return template.render(header=header, **SETTINGS)
+    return template.render(header=header, canaries=CANARIES, vctrl=f"{sizing.vctrl_mv[0] / 1000:g}",
+                           SETTINGS=SETTINGS, **SETTINGS)
 
 
-def write_all(folder="build/benches", header=""):
+def write_all(sizing, folder="build/benches", header=""):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in BENCHES:
         path = folder / f"{name}.sp"
-        path.write_text(render(name, header))
+        path.write_text(render(name, sizing, header))
         written.append(path)
     return written

@@ -26,7 +26,7 @@ def main(argv=None):
         for path in netlist.write_all(sizing):
             print(path)
     elif arguments.command == "benches":
-        for path in benches.write_all():
+        for path in benches.write_all(sizing):
             print(path)
     elif arguments.command == "layouts":
         from . import layout

@@ -168,3 +168,12 @@ def replica_drv(cells):
     where no state is lost within the bracket."""
     found = [value for value in cells if value is not None]
     return max(found) if found else None
+
+
+def set_drv(replicas, needed=2):
+    """A set fails when needed of its replicas have failed: the needed-th highest replica DRV."""
+    found = sorted((value for value in replicas if value is not None), reverse=True)
+    if len(found) < needed:
+        raise MeasureError(f"only {len(found)} of {len(replicas)} replicas fail within the bracket, "
+                           f"so the set never fails")
+    return found[needed - 1]

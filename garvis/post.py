@@ -63,28 +63,57 @@ def _state_search(path, resolution_mv):
     return measure.search_result(records, resolution_mv)
 
 
+def _state_search(path, resolution_mv):
+    """Boundary of one written state's search, or None where the state is held at both ends."""
+    records = measure.read_records(path)
+    if len(records) >= 2 and records[0][1] and records[1][1]:
+        return None
+    return measure.search_result(records, resolution_mv)
+
+
+def _resolution_mv(prefix, steps):
+    settings = benches.SETTINGS
+    return (settings[f"{prefix}_top_mv"] - settings[f"{prefix}_bottom_mv"]) / 2 ** settings[steps]
+
+
 def retention():
     """DRV in mV as the higher of the two written states' supplies at which the state is lost.
 
     A state that the cell prefers is still held at the bottom of the bracket; it sets no bound.
     """
     folder = _folder()
-    resolution_mv = ((benches.SETTINGS["retention_top_mv"] - benches.SETTINGS["retention_bottom_mv"])
-                     / 2 ** benches.SETTINGS["retention_steps"])
-    found = {}
-    for state in (1, 0):
-        records = measure.read_records(folder / f"retention_{state}.txt")
-        if len(records) == 2 and records[0][1] and records[1][1]:
-            continue
-        found[state] = measure.search_result(records, resolution_mv)
-        print(f"state{state}_mv = {found[state]:.2f}")
-    if not found:
+    resolution_mv = _resolution_mv("retention", "retention_steps")
+    found = {state: _state_search(folder / f"retention_{state}.txt", resolution_mv) for state in (1, 0)}
+    for state, value in found.items():
+        if value is not None:
+            print(f"state{state}_mv = {value:.2f}")
+    drv = measure.replica_drv(found.values())
+    if drv is None:
         raise measure.MeasureError("both written states are held down to the bottom of the bracket")
-    print(f"drv_mv = {max(found.values()):.2f}")
+    print(f"drv_mv = {drv:.2f}")
+
+
+def gap():
+    """Bitcell DRV from both states, the lowest canary set's DRV by the 2-of-3 vote, and their gap."""
+    folder = _folder()
+    resolution_mv = _resolution_mv("gap_bitcell", "gap_steps")
+    states = [_state_search(folder / f"gap_bit_{state}.txt", resolution_mv) for state in (1, 0)]
+    bitcell = measure.replica_drv(states)
+    if bitcell is None:
+        raise measure.MeasureError("the bitcell holds both states down to the bottom of the bracket")
+    resolution_mv = _resolution_mv("gap_canary", "gap_steps")
+    replicas = []
+    for replica in range(1, benches.SETTINGS["replicas"] + 1):
+        cells = [_state_search(folder / f"gap_c{state}r{replica}.txt", resolution_mv) for state in (0, 1)]
+        replicas.append(measure.replica_drv(cells))
+    canary = measure.set_drv(replicas)
+    print(f"bitcell_drv_mv = {bitcell:.2f}")
+    print(f"canary_drv_mv = {canary:.2f}")
+    print(f"drv_gap_mv = {canary - bitcell:.2f}")
 
 
 POSTS = {"hold": lambda: butterfly("hold"), "read": lambda: butterfly("read"), "write": write,
-         "drv": drv, "retention": retention}
+         "drv": drv, "retention": retention, "gap": gap}
 
 
 def main(argv=None):

@@ -2,9 +2,9 @@ import os
 
 import pytest
 
-from garvis import benches, post, spice
+from garvis import benches, design, post, spice
 
-NETLIST = os.path.abspath("cells/garvis_bitcell.spice")
+NETLISTS = [os.path.abspath(f"cells/{cell}.spice") for cell in ("garvis_bitcell", "garvis_canary")]
 
 
 @pytest.fixture
@@ -13,9 +13,11 @@ def simulate(monkeypatch, capsys):
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
 
-    def run(bench, folder, process, temp, seed=None, options=spice.OPTIONS):
+    def run(bench, folder, process, temp, seed=None, options=spice.OPTIONS, sizing=None):
+        sizing = sizing or design.load("design/sizing.toml")
         header = spice.header(process, temp, seed=seed, options=options)
-        spice.run(benches.render(bench, header=header + f"\n.include {NETLIST}"), folder)
+        header += "".join(f"\n.include {path}" for path in NETLISTS)
+        spice.run(benches.render(bench, sizing, header=header), folder)
         monkeypatch.setenv("SIGNOFF_DIR", str(folder))
         capsys.readouterr()
         assert post.main([bench]) == 0

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from garvis import benches, post
+from garvis import benches, design, post
 
 FORWARD = "0 1.8\n0.3 1.8\n1.2 0\n1.8 0\n"
 REVERSE = "0 1.8\n0.45 1.8\n1.35 0\n1.8 0\n"
 LATCH = Path(__file__).parent / "cases" / "latch.spice"
+SIZING = design.load(Path(__file__).resolve().parents[1] / "design" / "sizing.toml")
 
 
 @pytest.fixture
@@ -23,7 +24,7 @@ def signoff(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("name", benches.BENCHES)
 def test_deck_shape(name):
-    lines = benches.render(name).splitlines()
+    lines = benches.render(name, SIZING).splitlines()
     cards = [line.strip().lower() for line in lines]
 
     assert lines[0].startswith(f"* garvis {name}:")
@@ -33,14 +34,14 @@ def test_deck_shape(name):
 
 @pytest.mark.parametrize("name", benches.BENCHES)
 def test_header_follows_the_title(name):
-    lines = benches.render(name, header="* corner models").splitlines()
+    lines = benches.render(name, SIZING, header="* corner models").splitlines()
 
     assert lines[0].startswith(f"* garvis {name}:")
     assert "* corner models" in lines[1:]
 
 
 def test_write_bisection_count():
-    counts = re.findall(r"while count < (\d+)", benches.render("write"))
+    counts = re.findall(r"while count < (\d+)", benches.render("write", SIZING))
 
     assert counts == [str(benches.SETTINGS["steps"])]
 
@@ -85,7 +86,7 @@ def test_unknown_bench(signoff, capsys, argv):
 
 def run_bench(name, folder):
     header = ".param vdd=1.8\n" + LATCH.read_text()
-    (folder / f"{name}.sp").write_text(benches.render(name, header))
+    (folder / f"{name}.sp").write_text(benches.render(name, SIZING, header))
     subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, timeout=30, check=True)
 
 
@@ -141,4 +142,48 @@ def test_drv_post_with_a_missing_supply(signoff, capsys, monkeypatch):
     monkeypatch.setattr(post.measure, "snm_from_files", snm_rising_from_195_mv)
 
     assert post.main(["drv"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def gap_records(folder, bitcell, canaries):
+    """Records of a gap run whose cells are lost just under the given supplies (None: held throughout)."""
+    settings = benches.SETTINGS
+    cells = {f"bit_{state}": ("bitcell", value) for state, value in zip((1, 0), bitcell)}
+    cells.update((cell["name"], ("canary", value)) for cell, value in zip(benches.CANARIES, canaries))
+    for name, (kind, threshold) in cells.items():
+        top, bottom = settings[f"gap_{kind}_top_mv"], settings[f"gap_{kind}_bottom_mv"]
+        held_end, lost_end = top, bottom
+        lines = [f"{top} 1", f"{bottom} {0 if threshold is not None else 1}"]
+        if threshold is not None:
+            for _ in range(settings["gap_steps"]):
+                middle = (held_end + lost_end) / 2
+                held = middle >= threshold
+                lines.append(f"{middle:.6g} {int(held)}")
+                held_end, lost_end = (middle, lost_end) if held else (held_end, middle)
+        (folder / f"gap_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_gap_post_votes_the_set(signoff, capsys):
+    # replicas (c0, c1): (600, 540), (None, 560), (500, 520), so the second highest replica is 560
+    gap_records(signoff, (300.0, None), (600.0, 540.0, None, 560.0, 500.0, 520.0))
+
+    assert post.main(["gap"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["bitcell_drv_mv"]) == pytest.approx(300.0, abs=2.0)
+    assert float(figures["canary_drv_mv"]) == pytest.approx(560.0, abs=2.0)
+    assert float(figures["drv_gap_mv"]) == pytest.approx(260.0, abs=3.0)
+
+
+def test_gap_post_with_a_missing_cell(signoff, capsys):
+    gap_records(signoff, (300.0, None), (600.0, 540.0, None, 560.0, 500.0, 520.0))
+    (signoff / "gap_c1r2.txt").unlink()
+
+    assert post.main(["gap"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_gap_post_when_the_set_never_fails(signoff, capsys):
+    gap_records(signoff, (300.0, None), (600.0, None, None, None, None, None))
+
+    assert post.main(["gap"]) == 1
     assert capsys.readouterr().out == ""

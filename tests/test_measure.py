@@ -1,3 +1,5 @@
+import itertools
+
 import numpy as np
 import pytest
 
@@ -271,3 +273,24 @@ def test_replica_with_one_cell_held_throughout(cells):
 
 def test_replica_with_both_cells_held_throughout():
     assert measure.replica_drv((None, None)) is None
+
+
+@pytest.mark.parametrize("replicas", list(itertools.permutations([350.0, 320.0, 300.0])))
+def test_set_fails_with_its_second_replica(replicas):
+    assert measure.set_drv(replicas) == 320.0
+
+
+@pytest.mark.parametrize("replicas", list(itertools.permutations([420.0, 310.0, 305.0])))
+def test_one_replica_failing_alone_does_not_fail_the_set(replicas):
+    assert measure.set_drv(replicas) == 310.0
+
+
+@pytest.mark.parametrize("replicas", list(itertools.permutations([330.0, None, 300.0])))
+def test_set_with_a_replica_held_throughout(replicas):
+    assert measure.set_drv(replicas) == 300.0
+
+
+@pytest.mark.parametrize("replicas", list(itertools.permutations([330.0, None, None])))
+def test_set_that_never_fails_has_no_drv(replicas):
+    with pytest.raises(measure.MeasureError, match="never fails"):
+        measure.set_drv(replicas)
