@@ -30,9 +30,15 @@ in ``signoff/pending``.
      - Two locked rows over the same 50 paired samples at each corner, on each
        sample and on the mean less 3 sigma, both at least 30 mV. The
        characterisation report computes the strict gap.
-     - open: the gap bench, ``garvis_canary`` and the strict-gap report, with
-       the canary issue (``bitcell:spec:drv_gap``,
-       ``bitcell:spec:drv_gap_3sigma``, ``garvis:study:strict_gap``).
+     - The gap bench (template ``gap.sp.j2``) prints both figures on
+       ``garvis_canary`` and ``garvis_bitcell`` as extracted, and
+       ``garvis report`` computes the strict gap, tested by
+       ``test_strict_gap_of_the_two_dies`` in both orders (-40 mV). open: at
+       8 s a run at 27 C and 50 to 100 s at -40 C the 750 runs of the two
+       rows don't fit CI, so the bench stays out of the configuration and its
+       figures at three corners are in ``runs/bitcell_gap.md``
+       (``bitcell:spec:drv_gap``, ``bitcell:spec:drv_gap_3sigma``,
+       ``garvis:study:strict_gap``).
    * - 2
      - With the default ``gmin`` of 1e-12 S a cell at ss_m40 did not hold at
        any supply, and its search returned the top of the bracket.
@@ -108,8 +114,11 @@ in ``signoff/pending``.
      - medium
      - The canary core is the bitcell core, from the same generator with the
        same sizes, and the header carries the whole gap.
-     - open: the header-dropped fault, under which ``drv_gap`` must fall below
-       30 mV, with the canary (``garvis:faults:header_dropped``).
+     - The fault's patch, ``tests/faults/header_dropped.patch``, was tried on
+       the schematic. With it the lowest set never fails above 200 mV at
+       tt_27 and ss_m40, so the run gives no figure, and the gap is -2.25 mV at
+       fs_125. open: its ``[[fault]]`` entry waits for bench ``gap`` in the
+       configuration (``garvis:faults:header_dropped``).
    * - 8
      - A cell 2 mV under its DC DRV took 5.6 ms to flip at ss_m40. A
        controller stepping 10 mV every 100 us passes the set by about 180 mV.
@@ -177,14 +186,18 @@ Found while building
   can't hold, so the retention search settles for 1000 s of simulated time.
   With a settle of 1 s the nominal cell at ss_m40 held both states down to
   50 mV, the bottom of the bracket.
-* The gap bench is not built yet, because no held-state test found so far is
-  both robust and fast enough for its 750 runs. Releasing the write switches
-  step by step in a DC sweep landed the nominal cell on its metastable point
-  (``Q`` = ``QB`` = 331 mV at a 500 mV supply, tt_27). A transient settle is
-  robust, but the canary's VVDD node droops slowly when cold, and a deck with
-  the bitcell and the six cells of a set took about 30 s a run. Run alone at
-  tt_m40 with VCTRL at 300 mV, one '0' canary held its state at 600 mV and
-  lost it at 500 mV, settled for 1e3, 1e4 or 1e5 s alike.
+* The gap bench settles every cell with a transient, because releasing the
+  write switches step by step in a DC sweep landed the nominal cell on its
+  metastable point (``Q`` = ``QB`` = 331 mV at a 500 mV supply, tt_27). With
+  the bitcell and the six cells of a set, a run on the extracted netlists
+  takes about 8 s at tt_27 and 50 to 100 s at tt_m40, where each time point
+  needs many more Newton steps. Raising reltol to 3e-3 cut the cold run to
+  5 s with the same outcomes, but at tt_27 it moved three canary cells' DRVs
+  by 11 to 17 mV, so the defaults stay.
+* Run alone at tt_m40 with VCTRL at 300 mV, one '0' canary held its state at
+  600 mV and lost it at 500 mV, settled for 1e3, 1e4 or 1e5 s alike. An
+  earlier run outside the HSPICE-compatible mode had put the canaries within
+  20 mV of the bitcell at tt_m40, ss_m40 and sf_m40.
 
 Second review of the plan
 -------------------------

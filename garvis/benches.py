@@ -40,13 +40,16 @@ SETTINGS = {
     "gap_canary_bottom_mv": 200,
     "gap_steps": 8,         # 800 mV / 2**8 = 3.1 mV at worst; the gap rows ask for 30 mV
     "replicas": 3,
+    "canary_top_mv": 1800,
+    "canary_bottom_mv": 100,
+    "canary_steps": 9,      # 1700 mV / 2**9 = 3.3 mV, against the 10 mV step the stretch row asks
 }
 
 # the lowest canary set: a '0' cell and a '1' cell in each replica
 CANARIES = [{"name": f"c{state}r{replica}", "state": state, "replica": replica}
             for replica in range(1, SETTINGS["replicas"] + 1) for state in (0, 1)]
 
-BENCHES = ("hold", "read", "write", "drv", "retention", "gap")
+BENCHES = ("hold", "read", "write", "drv", "retention", "gap", "canary")
 
 
 def environment():
@@ -58,7 +61,8 @@ def environment():
 def render(name, sizing, header=""):
     """A deck; the canaries' VCTRL is the lowest setting of the sizing file, fixed against VSS."""
     template = environment().get_template(f"{name}.sp.j2")
-    return template.render(header=header, canaries=CANARIES, vctrl=f"{sizing.vctrl_mv[0] / 1000:g}",
+    settings = [f"{value / 1000:g}" for value in sizing.vctrl_mv]
+    return template.render(header=header, canaries=CANARIES, vctrl=settings[0], vctrl_settings=settings,
                            SETTINGS=SETTINGS, **SETTINGS)
 
 

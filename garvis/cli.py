@@ -1,4 +1,4 @@
-"""Command line: garvis netlists | benches | layouts."""
+"""Command line: garvis netlists | benches | layouts | report."""
 
 import argparse
 import sys
@@ -14,6 +14,9 @@ def main(argv=None):
     commands.add_parser("benches", help="render the sign-off decks into build/benches")
     layouts = commands.add_parser("layouts", help="write the Magic scripts into build/layout")
     layouts.add_argument("--out", default="build/layout")
+    report = commands.add_parser("report", help="write the strict DRV gap from sign-off's values")
+    report.add_argument("--values", nargs="+", default=["build/signoff/bitcell/spec/values.csv"])
+    report.add_argument("--out", default="runs/bitcell_gap.md")
     arguments = parser.parse_args(argv)
 
     try:
@@ -28,6 +31,15 @@ def main(argv=None):
     elif arguments.command == "benches":
         for path in benches.write_all(sizing):
             print(path)
+    elif arguments.command == "report":
+        from . import report as characterisation
+        try:
+            gaps = characterisation.write(arguments.values, arguments.out)
+        except characterisation.ReportError as error:
+            print(f"garvis: {error}", file=sys.stderr)
+            return 1
+        for gap in gaps:
+            print(f"{gap.corner} strict_gap_mv = {gap.gap_mv:.2f}")
     elif arguments.command == "layouts":
         from . import layout
         for path in layout.write_all(sizing, arguments.out):

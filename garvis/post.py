@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, measure
+from . import benches, design, measure
 
 
 def _folder():
@@ -112,8 +112,25 @@ def gap():
     print(f"drv_gap_mv = {canary - bitcell:.2f}")
 
 
+def canary():
+    """Each set's DRV, the higher of its '0' and '1' cells', and the smallest step between sets."""
+    folder = _folder()
+    resolution_mv = _resolution_mv("canary", "canary_steps")
+    drvs = []
+    for index in range(design.CANARY_SETS):
+        cells = [_state_search(folder / f"canary_{index}_{state}.txt", resolution_mv) for state in (0, 1)]
+        drv = measure.replica_drv(cells)
+        if drv is None:
+            raise measure.MeasureError(f"canary set {index} holds both states down to the bottom of the bracket")
+        drvs.append(drv)
+    for index, drv in enumerate(drvs):
+        print(f"drv_{index}_mv = {drv:.2f}")
+    print(f"min_step_mv = {min(upper - lower for lower, upper in zip(drvs, drvs[1:])):.2f}")
+
+
 POSTS = {"hold": lambda: butterfly("hold"), "read": lambda: butterfly("read"), "write": write,
-         "drv": drv, "retention": retention, "gap": gap}
+         "drv": drv, "retention": retention, "gap": gap,
+         "canary": canary}
 
 
 def main(argv=None):

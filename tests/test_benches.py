@@ -29,7 +29,8 @@ def test_deck_shape(name):
 
     assert lines[0].startswith(f"* garvis {name}:")
     assert not any(card.startswith((".lib", ".inc")) for card in cards)
-    assert any(re.fullmatch(r"x\S*( \S+){7} garvis_bitcell", card) for card in cards)
+    assert any(re.fullmatch(r"x\S*( \S+){7} garvis_bitcell|x\S*( \S+){8} garvis_canary", card)
+               for card in cards)
 
 
 @pytest.mark.parametrize("name", benches.BENCHES)
@@ -186,4 +187,39 @@ def test_gap_post_when_the_set_never_fails(signoff, capsys):
     gap_records(signoff, (300.0, None), (600.0, None, None, None, None, None))
 
     assert post.main(["gap"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def canary_records(folder, thresholds):
+    settings = benches.SETTINGS
+    top, bottom = settings["canary_top_mv"], settings["canary_bottom_mv"]
+    for index, (zero, one) in enumerate(thresholds):
+        for state, threshold in ((0, zero), (1, one)):
+            held_end, lost_end = top, bottom
+            lines = [f"{top} 1", f"{bottom} 0"]
+            for _ in range(settings["canary_steps"]):
+                middle = (held_end + lost_end) / 2
+                held = middle >= threshold
+                lines.append(f"{middle:.6g} {int(held)}")
+                held_end, lost_end = (middle, lost_end) if held else (held_end, middle)
+            (folder / f"canary_{index}_{state}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_canary_post_takes_each_sets_weaker_cell_and_the_smallest_step(signoff, capsys):
+    # sets at 500, 560, 600, 650, 700, 750, 800, 850 mV; the '1' cell is the weaker in set 2
+    thresholds = [(500, 450), (560, 500), (550, 600), (650, 600), (700, 650), (750, 700), (800, 700), (850, 800)]
+    canary_records(signoff, thresholds)
+
+    assert post.main(["canary"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["drv_2_mv"] == pytest.approx(600.0, abs=4.0)
+    assert figures["min_step_mv"] == pytest.approx(40.0, abs=4.0)
+
+
+def test_canary_post_with_a_missing_set(signoff, capsys):
+    canary_records(signoff, [(500 + 50 * index, 450) for index in range(8)])
+    (signoff / "canary_7_1.txt").unlink()
+
+    assert post.main(["canary"]) == 1
     assert capsys.readouterr().out == ""

@@ -41,54 +41,16 @@ a{{ cell.name }}l %vd(writec 0) %gd(x{{ cell.name }}.{{ "q" if cell.state == 0 e
 alter @vwrite1[pwl] = [ 0 0 1n 0 ]
 alter @vwrite0[pwl] = [ 0 1 1n 1 {{ write_release }} 0 ]
 {% endif %}
-{% set searched = cells if pass_state == 1 else [{"name": "bit", "state": 0}] %}
-{% for cell in searched %}
+{% set searched = [] %}
+{% for cell in cells if pass_state == 1 or cell.name == "bit" %}
 {% set kind = "bitcell" if cell.name == "bit" else "canary" %}
-let high_{{ cell.name }} = {{ SETTINGS["gap_" ~ kind ~ "_top_mv"] }}
-let low_{{ cell.name }} = {{ SETTINGS["gap_" ~ kind ~ "_bottom_mv"] }}
+{% set state = pass_state if cell.name == "bit" else cell.state %}
+{% set record = "gap_bit_" ~ pass_state ~ ".txt" if cell.name == "bit" else "gap_" ~ cell.name ~ ".txt" %}
+{% set searched = searched.append({"name": cell.name, "state": state, "record": record,
+    "top": SETTINGS["gap_" ~ kind ~ "_top_mv"], "bottom": SETTINGS["gap_" ~ kind ~ "_bottom_mv"]}) or searched %}
 {% endfor %}
-let step = -2
-while step < {{ gap_steps }}
-{% for cell in searched %}
-  if step = -2
-    let try_{{ cell.name }} = high_{{ cell.name }}
-  else
-    if step = -1
-      let try_{{ cell.name }} = low_{{ cell.name }}
-    else
-      let try_{{ cell.name }} = (high_{{ cell.name }} + low_{{ cell.name }}) / 2
-    end
-  end
-  let supply = try_{{ cell.name }} / 1000
-  alter is{{ cell.name }} dc = $&supply
-{% endfor %}
-  tran {{ retention_step }} {{ retention_stop }} 0 {{ retention_max_step }}
-{% for cell in searched %}
-  let separation = v(x{{ cell.name }}.q) - v(x{{ cell.name }}.qb)
-  meas tran early_{{ cell.name }} find separation at={{ retention_check }}
-  let last = length(time) - 1
-  let split = separation[last]
-  set split_{{ cell.name }} = "$&split"
-  set early_text_{{ cell.name }} = "$&early_{{ cell.name }}"
-{% endfor %}
-  setplot const
-  destroy all
-{% for cell in searched %}
-  let sense = {{ cell.state }} * 2 - 1
-  let supply = try_{{ cell.name }} / 1000
-  let held = (sense * $split_{{ cell.name }} gt {{ retention_floor }} * supply) & (sense * $split_{{ cell.name }} ge {{ retention_keep }} * sense * $early_text_{{ cell.name }})
-  let record_mv = try_{{ cell.name }}
-  echo "$&record_mv $&held" >> gap_{{ cell.name }}{{ "_" ~ cell.state if cell.name == "bit" else "" }}.txt
-  if step ge 0
-    if held
-      let high_{{ cell.name }} = try_{{ cell.name }}
-    else
-      let low_{{ cell.name }} = try_{{ cell.name }}
-    end
-  end
-{% endfor %}
-  let step = step + 1
-end
+{% set steps = gap_steps %}
+{% include "bisect.j2" %}
 {% endfor %}
 .endc
 .end

@@ -1,0 +1,32 @@
+* garvis canary: DRV of each canary set at its VCTRL setting, without mismatch
+{{ header }}
+* Without mismatch the three replicas of a set are identical, so one replica of a '0' and a '1'
+* cell stands for each set. Supplies and gate levels are Norton pairs through 1 ohm, as in gap.
+{% set cells = [] %}
+{% for setting in vctrl_settings %}
+{% set set_index = loop.index0 %}
+ictrl{{ set_index }} 0 vctrl{{ set_index }} {{ setting }}
+rctrl{{ set_index }} vctrl{{ set_index }} 0 1
+{% for state in (0, 1) %}
+{% set name = "k" ~ set_index ~ "c" ~ state %}
+{% set cells = cells.append({"name": name, "state": state, "record": "canary_" ~ set_index ~ "_" ~ state ~ ".txt",
+    "top": canary_top_mv, "bottom": canary_bottom_mv}) or cells %}
+{% if state == 0 %}
+x{{ name }} s{{ name }} 0 0 vctrl{{ set_index }} s{{ name }} 0 s{{ name }} 0 garvis_canary
+{% else %}
+x{{ name }} 0 s{{ name }} 0 vctrl{{ set_index }} s{{ name }} 0 s{{ name }} 0 garvis_canary
+{% endif %}
+is{{ name }} 0 s{{ name }} {{ canary_top_mv / 1000 }}
+rs{{ name }} s{{ name }} 0 1
+a{{ name }}h %vd(writec 0) %gd(s{{ name }} x{{ name }}.{{ "qb" if state == 0 else "q" }}) writer
+a{{ name }}l %vd(writec 0) %gd(x{{ name }}.{{ "q" if state == 0 else "qb" }} 0) writer
+{% endfor %}
+{% endfor %}
+vwritec writec 0 pwl(0 1 1n 1 {{ write_release }} 0)
+.model writer aswitch(cntl_off=0 cntl_on=1 r_off={{ open }} r_on={{ tie }} log=TRUE)
+
+.control
+{% set searched, steps = cells, canary_steps %}
+{% include "bisect.j2" %}
+.endc
+.end

@@ -1,9 +1,10 @@
 # Garvis
 
 Garvis sizes a 6T SRAM bitcell on SKY130 for standby supply scaling near its data retention
-voltage (DRV), draws the bitcell and its well tap under the kit's logic rules, and signs them off
-on extracted netlists over 15 corners. Canary cells, arrays and the canary bank follow in later
-releases. Every device is an `nfet_01v8` or a `pfet_01v8`.
+voltage (DRV), draws the bitcell, its canary twin and the well tap under the kit's logic rules,
+and signs them off on extracted netlists over 15 corners. The canary is the bitcell core behind a
+PMOS header whose gate, VCTRL, raises its DRV above the array's. Arrays and the canary bank
+follow in later releases. Every device is an `nfet_01v8` or a `pfet_01v8`.
 
 ## Running it
 
@@ -29,10 +30,27 @@ the registry, so none was replaced.
 | `garvis/netlist.py` | writes `cells/*.spice`, the schematics that LVS and the benches use |
 | `garvis/layout.py` | design rule table and the Magic Tcl generators of `garvis_bitcell` and `garvis_tap` |
 | `garvis/templates/` | Jinja2 bench templates, rendered into `build/benches/` |
-| `garvis/measure.py`, `garvis/post.py` | signed butterfly SNM, search checks and the bench post scripts |
+| `garvis/measure.py`, `garvis/post.py` | signed butterfly SNM, DRV, search checks, the replica vote and the bench post scripts |
+| `garvis/spice.py` | model header and batch ngspice runs outside sign-off (tests, studies) |
+| `garvis/report.py` | `garvis report`: the strict DRV gap from sign-off's values file |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
-| `runs/` | measured CI times and characterisation notes |
+| `runs/` | measured CI times and characterisation reports |
+| `tests/faults/` | patches that plant a deliberate fault in a copy of the project |
 
 `make lock` copies the locked limits from the shared folder; CI never reads it and `signoff run`
 compares the copies.
+
+## Benches
+
+| Bench | Method | Figures |
+|---|---|---|
+| `hold`, `read` | forced-node butterflies on one instance, signed lobe squares | `snm_mv`, `current_ua` |
+| `write` | bisection of `BL` with the held-state test | `trip_mv` |
+| `drv` | signed hold SNM on a 10 mV grid of VDD, zero by interpolation | `drv_mv` |
+| `retention` | bisection of VDD from each written state, settled by transients | `drv_mv`, `state0_mv`, `state1_mv` |
+| `gap` | the bitcell from both states and one canary set at the lowest VCTRL, seven supplies bisected together | `drv_gap_mv`, `canary_drv_mv`, `bitcell_drv_mv` |
+| `canary` | each of the eight sets at its VCTRL, without mismatch | `drv_N_mv`, `min_step_mv` |
+
+`retention` is the second simulation of the DRV and runs in the tests only. `gap` is not in the
+sign-off configuration yet, because its 750 runs don't fit the CI budget (see `signoff/pending`).
