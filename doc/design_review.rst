@@ -59,10 +59,11 @@ in ``signoff/pending``.
        CI and budgets), both supplies of a ``gap`` sample in the same
        operating points, the pattern test at four corners with "c"
        parasitics, and no in-array DC rows.
-     - ``runs/ci_times.md``, with each CI step's measured time and a 2-core
-       projection. open: the budget rows of ``gap``, ``canary`` and the
-       arrays, until those benches exist (``bitcell:spec:drv_gap``,
-       ``garvis:stretch:canary_step``, ``array:spec:pattern``).
+     - ``runs/ci_times.md`` records each CI step's measured time: 19 min 38 s
+       on 8 cores and about 25 min projected on 2, most of it the ``canary``
+       bench's run at ss_m40. open: bench ``gap`` and the header fault, whose
+       1500 runs would take hours with the present held-state test
+       (``garvis:ci:gap_budget``), and the arrays (``array:spec:pattern``).
    * - 4
      - A ``.nodeset`` operating point read ``Q`` = ``QB`` = 144 mV at 160 mV
        on a balanced cell at tt_27 and put its DRV 20 mV high.
@@ -194,6 +195,13 @@ Found while building
   needs many more Newton steps. Raising reltol to 3e-3 cut the cold run to
   5 s with the same outcomes, but at tt_27 it moved three canary cells' DRVs
   by 11 to 17 mV, so the defaults stay.
+* The held-state test counts a state as held while its split exceeds 1% of
+  VDD. At fs_125 the canary bench read 523.34 mV for sets 0 to 5 alike,
+  because near that supply every canary's split settles at about 5.5 mV,
+  just around the floor, so the floor and not the cell decides. The smallest
+  step between sets is therefore 0 mV at fs_125 (and 6.64 mV at ss_125),
+  against the 10 mV the stretch row asks. This stays open as
+  ``garvis:bench:held_state_floor``.
 * Run alone at tt_m40 with VCTRL at 300 mV, one '0' canary held its state at
   600 mV and lost it at 500 mV, settled for 1e3, 1e4 or 1e5 s alike. An
   earlier run outside the HSPICE-compatible mode had put the canaries within

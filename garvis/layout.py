@@ -422,8 +422,11 @@ def canary(sizing, name="garvis_canary"):
     x, y, core_width, height, pad = bitcell_geometry(sizing)
     h, width = canary_geometry(sizing)
     header = sizing.header
-    if header.w > y["pdiff_top"] - y["pdiff"] + 2 * r["poly.8"]:
-        raise LayoutError(f"the header's width {header.w} does not fit the pull-up band")
+    if header.w > sizing.pu.w:
+        raise LayoutError(f"the header's width {header.w} does not fit the pull-up band, "
+                          f"which is {sizing.pu.w} um")
+    if header.l < cut + 2 * r["licon.8"]:
+        raise LayoutError(f"the header's gate contact needs a length of {cut + 2 * r['licon.8']:g} um")
     cell = Cell(name, width, height)
     _core(cell, sizing)
 

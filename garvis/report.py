@@ -10,7 +10,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 CANARY_ROW = "canary_drv"
 BITCELL_ROW = "bitcell_drv_corners"
 LIMIT_MV = 30.0
-WHERE = re.compile(r"(?P<corner>[a-z]{2}_m?\d+)(?: sample (?P<sample>\d+))?")
+WHERE = re.compile(r"(?P<corner>[a-z]{2}_m?\d+)(?: sample (?P<sample>\d+)|(?P<statistic>, \S+ of \d+ samples))?")
 
 
 class ReportError(ValueError):
@@ -21,7 +21,7 @@ class ReportError(ValueError):
 class Value:
     row: str
     corner: str
-    sample: int       # 0 for the run without mismatch
+    sample: int       # 0 for the run without mismatch, -1 for a statistic over the samples
     value: float
 
 
@@ -57,7 +57,8 @@ def read_values(path):
             number_value = float(value)
         except ValueError:
             raise ReportError(f"{path}:{number}: not a number: {value!r}") from None
-        values.append(Value(row, match["corner"], int(match["sample"] or 0), number_value))
+        sample = -1 if match["statistic"] else int(match["sample"] or 0)
+        values.append(Value(row, match["corner"], sample, number_value))
     return values
 
 

@@ -146,22 +146,28 @@ def test_drv_post_with_a_missing_supply(signoff, capsys, monkeypatch):
     assert capsys.readouterr().out == ""
 
 
+def search_lines(top, bottom, steps, threshold):
+    """Records of the decks' bisection for a cell lost under threshold mV (None: held throughout)."""
+    held_end, lost_end = top, bottom
+    lines = [f"{top} 1", f"{bottom} {0 if threshold is not None else 1}"]
+    if threshold is not None:
+        for _ in range(steps):
+            middle = (held_end + lost_end) / 2
+            held = middle >= threshold
+            lines.append(f"{middle:.6g} {int(held)}")
+            held_end, lost_end = (middle, lost_end) if held else (held_end, middle)
+    return "\n".join(lines) + "\n"
+
+
 def gap_records(folder, bitcell, canaries):
     """Records of a gap run whose cells are lost just under the given supplies (None: held throughout)."""
     settings = benches.SETTINGS
     cells = {f"bit_{state}": ("bitcell", value) for state, value in zip((1, 0), bitcell)}
     cells.update((cell["name"], ("canary", value)) for cell, value in zip(benches.CANARIES, canaries))
     for name, (kind, threshold) in cells.items():
-        top, bottom = settings[f"gap_{kind}_top_mv"], settings[f"gap_{kind}_bottom_mv"]
-        held_end, lost_end = top, bottom
-        lines = [f"{top} 1", f"{bottom} {0 if threshold is not None else 1}"]
-        if threshold is not None:
-            for _ in range(settings["gap_steps"]):
-                middle = (held_end + lost_end) / 2
-                held = middle >= threshold
-                lines.append(f"{middle:.6g} {int(held)}")
-                held_end, lost_end = (middle, lost_end) if held else (held_end, middle)
-        (folder / f"gap_{name}.txt").write_text("\n".join(lines) + "\n")
+        lines = search_lines(settings[f"gap_{kind}_top_mv"], settings[f"gap_{kind}_bottom_mv"],
+                             settings["gap_steps"], threshold)
+        (folder / f"gap_{name}.txt").write_text(lines)
 
 
 def test_gap_post_votes_the_set(signoff, capsys):
@@ -192,17 +198,11 @@ def test_gap_post_when_the_set_never_fails(signoff, capsys):
 
 def canary_records(folder, thresholds):
     settings = benches.SETTINGS
-    top, bottom = settings["canary_top_mv"], settings["canary_bottom_mv"]
     for index, (zero, one) in enumerate(thresholds):
         for state, threshold in ((0, zero), (1, one)):
-            held_end, lost_end = top, bottom
-            lines = [f"{top} 1", f"{bottom} 0"]
-            for _ in range(settings["canary_steps"]):
-                middle = (held_end + lost_end) / 2
-                held = middle >= threshold
-                lines.append(f"{middle:.6g} {int(held)}")
-                held_end, lost_end = (middle, lost_end) if held else (held_end, middle)
-            (folder / f"canary_{index}_{state}.txt").write_text("\n".join(lines) + "\n")
+            lines = search_lines(settings["canary_top_mv"], settings["canary_bottom_mv"],
+                                 settings["canary_steps"], threshold)
+            (folder / f"canary_{index}_{state}.txt").write_text(lines)
 
 
 def test_canary_post_takes_each_sets_weaker_cell_and_the_smallest_step(signoff, capsys):

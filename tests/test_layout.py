@@ -49,3 +49,10 @@ def test_header_too_wide_for_its_band(sizing):
 
     with pytest.raises(layout.LayoutError, match="header"):
         layout.canary(wide)
+
+
+def test_header_too_short_for_its_gate_contact(sizing):
+    short = design.Sizing(**{**sizing.__dict__, "header": design.Device(0.42, 0.2)})
+
+    with pytest.raises(layout.LayoutError, match="gate contact"):
+        layout.canary(short)

@@ -29,9 +29,10 @@ def test_strict_gap_of_the_two_dies(tmp_path, order):
     assert [(gap.corner, gap.gap_mv) for gap in gaps] == [("tt_27", -40.0)]
 
 
-def test_nominal_runs_are_left_out(tmp_path):
+def test_nominal_runs_and_statistics_are_left_out(tmp_path):
     lines = two_dies("as given") + ["canary_drv,tt_27,100,mV,layout",
-                                    "bitcell_drv_corners,tt_27,400,mV,layout"]
+                                    "bitcell_drv_corners,tt_27,400,mV,layout",
+                                    'canary_drv,"tt_27, 3sigma of 2 samples",90,mV,layout']
 
     gaps = report.strict_gaps(report.read_values(values_file(tmp_path, lines)))
 
