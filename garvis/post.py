@@ -63,14 +63,6 @@ def _state_search(path, resolution_mv):
     return measure.search_result(records, resolution_mv)
 
 
-def _state_search(path, resolution_mv):
-    """Boundary of one written state's search, or None where the state is held at both ends."""
-    records = measure.read_records(path)
-    if len(records) >= 2 and records[0][1] and records[1][1]:
-        return None
-    return measure.search_result(records, resolution_mv)
-
-
 def _resolution_mv(prefix, steps):
     settings = benches.SETTINGS
     return (settings[f"{prefix}_top_mv"] - settings[f"{prefix}_bottom_mv"]) / 2 ** settings[steps]
