@@ -7,7 +7,7 @@ SIGNOFF = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
 GAP_CORNERS = tt_27 ss_m40 fs_125
 
-.PHONY: all netlists layouts benches lock signoff test gap-study clean
+.PHONY: all netlists layouts benches extracted lock signoff test gap-study agreement clean
 all: netlists layouts benches
 
 $(PYTHON): pyproject.toml
@@ -29,6 +29,15 @@ layouts: $(PYTHON)
 benches: $(PYTHON)
 	$(PYTHON) -m garvis benches
 
+# the cells as sign-off extracts and simulates them
+extracted: netlists layouts
+	$(SIGNOFF) extract signoff/bitcell.toml garvis_bitcell garvis_canary
+
+# every retention comparison at tt_27, ss_m40 and fs_125; takes about an hour on 6 cores
+WORKERS ?= 2
+agreement: extracted benches
+	$(PYTHON) -m garvis.agreement --workers $(WORKERS) --out build/agreement --report runs/agreement.md
+
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
@@ -42,9 +51,10 @@ gap-study: all
 	  $(SIGNOFF) sim build/gap_study.toml gap --corner $$corner > build/gap_study_$$corner.log 2>&1 || exit 1; \
 	  cp build/signoff/gap_study.sim.gap/spec/values.csv build/gap_study_$$corner.csv; \
 	done
-	$(PYTHON) -m garvis report --values $(GAP_CORNERS:%=build/gap_study_%.csv) --out runs/bitcell_gap.md
+	$(PYTHON) -m garvis report --values $(GAP_CORNERS:%=build/gap_study_%.csv) \
+	  --limits signoff/bitcell.limits.toml --out runs/bitcell_gap.md
 
-test: $(PYTHON)
+test: extracted benches
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -5,7 +5,9 @@ Three reviewers read the plan before design work began and reported eight
 findings, each shown with a failing case. The table is the project's record of
 each finding, its fix and what covers it, and the cases are given in full in
 the design review of the plan. A second review of the plan, filed as an issue
-and found by reading alone with nothing simulated, added three cases, which
+and found by reading alone with nothing simulated, added three cases. A third
+review, after the canary and its retention benches were built, added five
+findings, and the issue on retention figures listed six failing cases. Both
 are at the end.
 
 Findings
@@ -72,14 +74,14 @@ in ``signoff/pending``.
        ``QB`` by sign.
      - The write bench settles the cell with a transient from ``.ic``, not a
        ``.nodeset`` operating point, and compares ``Q`` with ``QB`` by sign
-       (template ``held.j2``). The retention search (templates
-       ``retention.sp.j2`` and ``settle.j2``) writes each state through
-       switches that open over 10 ns, settles for 1000 s and bisects the
-       supply. ``test_held_state_agrees_with_the_snm_zero`` in
-       ``tests/test_retention.py`` compares it with the SNM zero of bench
-       ``drv`` on the schematic: 197.00 against 198.26 mV (tt_27), 86.25
-       against 88.10 mV (ss_m40), and 291.48/291.50, 225.12/225.14 and
-       243.58/243.53 mV for seeds 1 to 3 at tt_27.
+       (template ``held.j2``). The retention benches (template ``bisect.j2``,
+       used by ``retention``, ``gap``, ``canary`` and ``confirm``) write each
+       state through switches that open over 10 ns, settle for 1e4 s and
+       judge each cell by the held-state rule of ``garvis.measure.held``
+       (third review below). ``test_held_state_agrees_with_the_snm_zero`` in
+       ``tests/test_retention.py`` compares the retention search with the SNM
+       zero of bench ``drv`` within 2 mV at tt_27 and ss_m40 and on seeds 1
+       to 3, and ``runs/agreement.md`` holds the whole matrix.
    * - 5
      - A cell already flipped at the top of the write bracket is not seen
        held, and the bisection returns about 1800 mV, which passes
@@ -106,8 +108,10 @@ in ``signoff/pending``.
      - LVS of ``garvis_bitcell`` in the sign-off run of
        ``signoff/bitcell.toml`` passes, with 6 devices and 7 ports matched.
        The body nets are tested by ``test_bitcell_ports`` and
-       ``test_bitcell_bodies`` in ``tests/test_netlist.py``. open: the canary
-       half (``garvis:cells:garvis_canary``).
+       ``test_bitcell_bodies`` in ``tests/test_netlist.py``. The canary half
+       is covered by the LVS of ``garvis_canary`` in the same run (7 devices,
+       8 ports) and by ``test_canary_core_and_header``, which puts the PU and
+       MH bodies on ``VPB``.
    * - 7
      - The bitline bias moves the DRV by under 0.1 mV. A canary core skewed to
        win the gap could keep it with the header removed, and the
@@ -189,19 +193,14 @@ Found while building
   50 mV, the bottom of the bracket.
 * The gap bench settles every cell with a transient, because releasing the
   write switches step by step in a DC sweep landed the nominal cell on its
-  metastable point (``Q`` = ``QB`` = 331 mV at a 500 mV supply, tt_27). With
-  the bitcell and the six cells of a set, a run on the extracted netlists
-  takes about 8 s at tt_27 and 50 to 100 s at tt_m40, where each time point
-  needs many more Newton steps. Raising reltol to 3e-3 cut the cold run to
-  5 s with the same outcomes, but at tt_27 it moved three canary cells' DRVs
-  by 11 to 17 mV, so the defaults stay.
-* The held-state test counts a state as held while its split exceeds 1% of
-  VDD. At fs_125 the canary bench read 523.34 mV for sets 0 to 5 alike,
-  because near that supply every canary's split settles at about 5.5 mV,
-  just around the floor, so the floor and not the cell decides. The smallest
-  step between sets is therefore 0 mV at fs_125 (and 6.64 mV at ss_125),
-  against the 10 mV the stretch row asks. This stays open as
-  ``garvis:bench:held_state_floor``.
+  metastable point (``Q`` = ``QB`` = 331 mV at a 500 mV supply, tt_27).
+  Raising reltol to 3e-3 cut a cold run several times, but at tt_27 it moved
+  three canary cells' DRVs by 11 to 17 mV, so the defaults stay.
+* The held-state test used to count a state as held while its split exceeded
+  1% of VDD. At fs_125 the canary bench read 523.34 mV for sets 0 to 5 alike,
+  because near that supply every lost canary's split settled at a few
+  millivolts, around the floor. The split floor is gone; the third review
+  below gives the rule that replaced it.
 * Run alone at tt_m40 with VCTRL at 300 mV, one '0' canary held its state at
   600 mV and lost it at 500 mV, settled for 1e3, 1e4 or 1e5 s alike. An
   earlier run outside the HSPICE-compatible mode had put the canaries within
@@ -238,3 +237,134 @@ VDD would shrink with the supply and make the canary fail late. ``VCTRL`` is to
 be defined relative to VSS with a stated error, and the gap bench is to run
 with the lowest level at the low end of that error. The block or user that
 supplies it is to be named. This is open as ``garvis:bank:vctrl_reference``.
+
+Third review and the retention cases
+------------------------------------
+
+Findings 10 and 11 of the plan's third review, and the six failing cases of
+the issue on retention figures, were reproduced on commit de55bb6 and are
+covered as below. Findings 9, 12 and 13 belong to the issues on the gap rows in
+sign-off, the canary configuration and the size search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - Benches ``drv`` and ``retention`` stopped at 500 mV, under the
+       fs_125 tail (seed 8 loses its 1 state at 520 mV).
+     - The ``drv`` grid runs to 800 mV, with 20 mV steps above 500 mV, and
+       ``retention`` bisects from 900 mV.
+     - ``test_drv_above_500_mv_at_fs_125``: 519.39 mV from the SNM zero and
+       520.03 mV from the retention search.
+   * - 11
+     - The held-state rule probed ``VVDD``, which the header-dropped patch
+       removes, and the canary searches began at 200 mV, above a canary
+       without header.
+     - The rule reads only ``Q`` and ``QB`` and judges the split against the
+       higher of them, and every canary search starts at 50 mV.
+     - ``test_header_dropped_gives_a_measured_gap_under_the_row`` applies the
+       patch to a copy and measures a gap of -0.39 mV at tt_27 on the
+       schematic (0.98 mV at fs_125 and 0 mV at ss_m40 in the same study).
+       The ``[[fault]]`` entry waits for bench ``gap`` in sign-off
+       (``garvis:faults:header_dropped``).
+   * - R1
+     - Canary set 0 at fs_125 read 523.34 mV extracted against 735.84 mV on
+       the schematic, because a lost cell's split of a few millivolts sat
+       on the 1% floor.
+     - The held-state rule below, with Gear integration.
+     - ``test_canary_sets_agree_across_netlists`` at fs_125: 736.16 mV for
+       set 0 on both netlists, and the canary rows of ``runs/agreement.md``.
+   * - R2
+     - The nominal bitcell at fs_125 read its 0 state held at 375 mV, with
+       ``Q`` and ``QB`` 5 mV apart just under the supply, and held or lost
+       at one supply as the canary supplies in the same run changed.
+     - The same rule: 5 mV is 1.4% of the higher node, far under the 10%
+       threshold, and Gear's method removes the ringing that moved the split
+       with the time steps the other cells set.
+     - ``test_single_equilibrium_near_the_diagonal_is_lost``, and the gap,
+       retention and SNM zero rows of ``runs/agreement.md`` (459.42,
+       459.02 and 458.25 mV at fs_125).
+   * - R3
+     - Seed 8 at fs_125: canary cell c1r1 read 392.2 mV while the other
+       five cells of its set read 582.8 to 742.2 mV.
+     - The same rule.
+     - c1r1 now reads 646.53 mV, and the second method, the cell searched
+       alone with ten times the settle, gives 646.77 mV
+       (``runs/agreement.md``, canary_second rows).
+   * - R4
+     - ``garvis report`` keyed a sample by corner and number only, so two
+       files that shared a sample gave a strict gap of 10 or 180 mV by the
+       order of ``--values``.
+     - Samples are keyed by corner, number and netlist, a repeated key
+       fails, and the sample count and corner list come from the limits
+       file, with missing samples and corners named in the report.
+     - ``test_sample_in_two_files`` in both orders,
+       ``test_corner_short_of_samples`` and ``test_corner_not_run``.
+   * - R5
+     - The latch test passed any hold SNM between 0 and 900 mV, so a hold
+       deck with its wordline high passed.
+     - The expected figures are worked out from the latch's own equations.
+     - ``test_hold_butterfly_on_a_latch``: 778.44 mV worked out against
+       778.75 mV from the deck, and 350.23 against 350.48 mV for the read
+       deck. ``test_write_search_on_a_latch``: 687.59 against 687.52 mV.
+   * - R6
+     - A sign-off run noted that a ``drv`` operating point converged only by
+       ngspice's transient fallback, without saying where.
+     - See ``garvis:bench:drv_fallback`` in ``signoff/pending`` until the run
+       is found.
+     - open.
+
+The held-state rule
+~~~~~~~~~~~~~~~~~~~
+
+A cell settled from its written state is held when its split has the written
+sign and exceeds 10% of the higher storage node, and when that share has not
+fallen below half of what it was at a tenth of the settle. The higher node is
+the level the pull-ups see, VDD for the bitcell and VVDD for a held canary, so
+the rule needs no probe of ``VVDD``. A cell that lost its state either flips or
+slides to its one equilibrium near ``Q`` = ``QB``, where the split is under 2%
+of the higher node at every corner tried. A balanced cell still draining
+towards that equilibrium loses share between the two checks, while a held
+canary whose ``VVDD`` is still sagging keeps it. Each verdict uses that cell's
+own nodes only, and the post scripts recompute every verdict from the recorded
+``Q`` and ``QB`` and fail the run on any disagreement with the deck.
+
+Four settings of the settle transient were found to decide outcomes:
+
+* The trapezoidal rule rang by a few millivolts around a lost cell's
+  equilibrium at the settle's long steps, so the sign of a lost cell's split
+  followed the time steps. The settle uses Gear's method, which left 0.01 mV.
+* The write switches were XSPICE devices, and any XSPICE device makes ngspice
+  cut trtol from 7 to 1. They are now behavioural conductances that reach
+  exactly zero, but trtol stays at 1 on purpose. With 7, a set 0 canary at
+  tt_27 flipped falsely at 593.5 to 595.5 mV, while trtol at 1 or reltol at
+  1e-4 held it, so the set read 3.4 mV high.
+* At ss_m40 a canary's ``VVDD`` still sags long after the write (0.107 V
+  at 100 s, 0.061 V from 1000 s on at 507 mV, set 0), and the high sets take
+  thousands of seconds to flip. With a 1000 s settle that compared the split
+  itself at 100 s and at the end, the extracted and schematic canaries
+  differed by up to 12 mV, and without the comparison the high sets read up
+  to 33 mV low. With 1e4 s and the split compared at 1e3 s, set 7 still read
+  3.2 mV above the second method. The settle is now 1e4 s and the comparison
+  is of the split's share of the higher node.
+* The extracted cells with resistance ("rc") gave 1687 time points where the
+  schematic gave 257 for the same transient at ss_m40, because Newton
+  iterations on the resistor nodes, which carry femtoamps in standby, could
+  not meet abstol. One canary bench run at ss_m40 took over 17 minutes. The
+  canary is now extracted with capacitance only ("c"), since its only figures
+  are retention voltages. The bitcell keeps "rc": ``runs/extraction_rc.md``
+  shows its DRV moving by 0.07 mV at most without resistance, but its hold
+  SNM, read SNM, read current and write trip at 1.8 V moving by 1.4 to 6.5%.
+
+A cell whose written state is the one its mismatch favours has no fold to
+lose: its split shrinks smoothly as the supply falls, and the 10% threshold
+then sets its figure. In seed 8 at fs_125 both cells of replica 1 end near
+that threshold (9.8% and 9.7% one step under their figures). The threshold
+stands for a detector that must tell the stored value from a split of 10% of
+the cell's own supply, and the canary bank's detector (release 0.3) will be
+held to it.

@@ -18,31 +18,42 @@ SETTINGS = {
     "tran_stop": "10n",     # settles a written cell at 1.8 V at every corner
     "steps": 12,            # write bisection: 1.8 V / 2**12 = 0.44 mV
     "records": "write_search.txt",
-    "drv_top_mv": 500,      # DRV grid: top, bottom and step of VDD
+    "drv_top_mv": 800,      # DRV grid of VDD: 10 mV steps up to drv_fine_top_mv, 20 mV above
+    "drv_fine_top_mv": 500,
     "drv_bottom_mv": 50,
     "drv_step_mv": 10,
+    "drv_coarse_step_mv": 20,
     "drv_points": 100,      # forced-node sweep points at each supply
-    "retention_top_mv": 500,
+    "retention_top_mv": 900,
     "retention_bottom_mv": 50,
-    "retention_steps": 10,  # 450 mV / 2**10 = 0.44 mV
-    # the held-state test settles for 1000 s: with its junction capacitance, a cell at ss_m40 near
-    # its DRV takes tens of seconds to leave a state it can't hold
+    "retention_steps": 11,  # 850 mV / 2**11 = 0.42 mV
+    # the held-state test settles for 1e4 s: at ss_m40 a canary's VVDD is still sagging 100 s after
+    # the write, and a cell near its DRV takes tens of seconds to leave a state it can't hold
     "retention_step": "1",
-    "retention_stop": "1e3",
-    "retention_max_step": "50",
-    "retention_check": "100",   # the split at this time and at the end must not fall by more than half
+    "retention_stop": "1e4",
+    "retention_max_step": "500",
+    "retention_check": "1e3",   # the split's share of the higher node must not halve from here to the end
     "retention_keep": 0.5,
+    "retention_ratio": 0.1,     # smallest split of a held state, as a share of the higher storage node
+    "retention_trtol": 1,
+    "retention_reltol": "1e-3",
     "write_release": "11n",     # end of the ramp that opens the write switches
-    "retention_floor": 0.01,    # smallest split of a held state, as a share of the supply
     "gap_bitcell_top_mv": 700,
     "gap_bitcell_bottom_mv": 50,
     "gap_canary_top_mv": 1000,
-    "gap_canary_bottom_mv": 200,
-    "gap_steps": 8,         # 800 mV / 2**8 = 3.1 mV at worst; the gap rows ask for 30 mV
+    "gap_canary_bottom_mv": 50,
+    "gap_steps": 9,         # 950 mV / 2**9 = 1.9 mV at worst
     "replicas": 3,
+    # second method: one cell alone, a bracket of two bench steps either side of the figure, ten
+    # times the settle and a tenth of the default reltol
+    "confirm_stop": "1e5",
+    "confirm_check": "1e4",
+    "confirm_max_step": "5000",
+    "confirm_reltol": "1e-4",
+    "confirm_steps": 4,
     "canary_top_mv": 1800,
-    "canary_bottom_mv": 100,
-    "canary_steps": 9,      # 1700 mV / 2**9 = 3.3 mV, against the 10 mV step the stretch row asks
+    "canary_bottom_mv": 50,
+    "canary_steps": 10,     # 1750 mV / 2**10 = 1.7 mV, against the 10 mV step the stretch row asks
 }
 
 # the lowest canary set: a '0' cell and a '1' cell in each replica
@@ -52,18 +63,30 @@ CANARIES = [{"name": f"c{state}r{replica}", "state": state, "replica": replica}
 BENCHES = ("hold", "read", "write", "drv", "retention", "gap", "canary")
 
 
+def drv_grid_mv():
+    """Supplies of bench drv, from the top down."""
+    fine_top = SETTINGS["drv_fine_top_mv"]
+    coarse = range(SETTINGS["drv_top_mv"], fine_top, -SETTINGS["drv_coarse_step_mv"])
+    fine = range(fine_top, SETTINGS["drv_bottom_mv"] - 1, -SETTINGS["drv_step_mv"])
+    return list(coarse) + list(fine)
+
+
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
                               lstrip_blocks=True, undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)
 
 
-def render(name, sizing, header=""):
-    """A deck; the canaries' VCTRL is the lowest setting of the sizing file, fixed against VSS."""
+def render(name, sizing, header="", **variables):
+    """A deck; the canaries' VCTRL is the lowest setting of the sizing file, fixed against VSS.
+
+    variables are the deck's own, such as the cell and bracket of bench confirm.
+    """
     template = environment().get_template(f"{name}.sp.j2")
     settings = [f"{value / 1000:g}" for value in sizing.vctrl_mv]
-    return template.render(header=header, canaries=CANARIES, vctrl=settings[0], vctrl_settings=settings,
-                           SETTINGS=SETTINGS, **SETTINGS)
+    context = dict(canaries=CANARIES, vctrl=settings[0], vctrl_settings=settings, SETTINGS=SETTINGS, **SETTINGS)
+    context.update(variables)
+    return template.render(header=header, **context)
 
 
 def write_all(sizing, folder="build/benches", header=""):

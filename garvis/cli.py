@@ -16,6 +16,7 @@ def main(argv=None):
     layouts.add_argument("--out", default="build/layout")
     report = commands.add_parser("report", help="write the strict DRV gap from sign-off's values")
     report.add_argument("--values", nargs="+", default=["build/signoff/bitcell/spec/values.csv"])
+    report.add_argument("--limits", default="signoff/bitcell.limits.toml")
     report.add_argument("--out", default="runs/bitcell_gap.md")
     arguments = parser.parse_args(argv)
 
@@ -34,12 +35,13 @@ def main(argv=None):
     elif arguments.command == "report":
         from . import report as characterisation
         try:
-            gaps = characterisation.write(arguments.values, arguments.out)
+            gaps = characterisation.write(arguments.values, arguments.limits, arguments.out)
         except characterisation.ReportError as error:
             print(f"garvis: {error}", file=sys.stderr)
             return 1
         for gap in gaps:
-            print(f"{gap.corner} strict_gap_mv = {gap.gap_mv:.2f}")
+            print(f"{gap.corner} {gap.netlist} strict_gap_mv = {gap.gap_mv:.2f} "
+                  f"({gap.samples} of {gap.expected} samples)")
     elif arguments.command == "layouts":
         from . import layout
         for path in layout.write_all(sizing, arguments.out):

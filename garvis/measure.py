@@ -131,6 +131,40 @@ def read_records(path):
     return [(float(value), bool(flag)) for value, flag in table]
 
 
+def split_share(state, q, qb):
+    """Split in the written sense as a share of the higher storage node, the level the pull-ups see."""
+    sense = 1 if state == 1 else -1
+    higher = max(q, qb)
+    return sense * (q - qb) / higher if higher > 0 else 0.0
+
+
+def held(state, settled, early, ratio, keep):
+    """Held-state rule for a cell settled from its written state; settled and early are (Q, QB) in volts.
+
+    The share of the split in the higher storage node (VDD for the bitcell, VVDD for a held canary) must
+    exceed ratio at the end, and must not have fallen below keep times its value at the earlier check.
+    A cell that slides to its one equilibrium near Q = QB fails the first test, and one still
+    draining towards it the second. A canary whose VVDD is still sagging keeps its share.
+    """
+    final = split_share(state, *settled)
+    return final > ratio and final >= keep * split_share(state, *early)
+
+
+def read_settled_records(path, state, ratio, keep):
+    """Records of a retention search, 'mV held Q QB Q_early QB_early' a line, each verdict checked against held()."""
+    table = read_table(path, 6)
+    records = []
+    for number, (supply_mv, flag, q, qb, q_early, qb_early) in enumerate(table, 1):
+        if flag not in (0, 1):
+            raise MeasureError(f"{path}:{number}: the held column must be 0 or 1")
+        verdict = held(state, (q, qb), (q_early, qb_early), ratio, keep)
+        if verdict != bool(flag):
+            raise MeasureError(f"{path}:{number}: the deck read {'held' if flag else 'lost'} but the "
+                               f"rule gives {'held' if verdict else 'lost'} for Q = {q:g}, QB = {qb:g}")
+        records.append((float(supply_mv), verdict))
+    return records
+
+
 def drv(supplies, margins, flat):
     """Highest supply at which the signed SNM crosses zero, interpolated between grid points.
 

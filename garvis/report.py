@@ -1,8 +1,10 @@
 """Characterisation report: the strict reading of the DRV gap from sign-off's values file."""
 
 import csv
+import math
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,82 +24,214 @@ class Value:
     row: str
     corner: str
     sample: int       # 0 for the run without mismatch, -1 for a statistic over the samples
+    netlist: str
     value: float
+    source: str
+
+    @property
+    def key(self):
+        return self.row, self.corner, self.sample, self.netlist
+
+
+@dataclass(frozen=True)
+class Limits:
+    path: str
+    samples: int
+    corners: tuple
+    figures: dict
 
 
 @dataclass(frozen=True)
 class StrictGap:
     corner: str
+    netlist: str
     lowest_set_mv: float
     highest_bitcell_mv: float
     samples: int
+    expected: int
 
     @property
     def gap_mv(self):
         return self.lowest_set_mv - self.highest_bitcell_mv
 
+    @property
+    def complete(self):
+        return self.samples == self.expected
+
+    @property
+    def status(self):
+        if not self.complete:
+            return f"{self.samples} of {self.expected} samples"
+        return "met" if self.gap_mv >= LIMIT_MV else "under the limit"
+
+
+# values file
 
 def read_values(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: values file not found")
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise ReportError(f"{path}: not a readable CSV file ({error})") from None
     if not rows or rows[0] != HEADER:
         raise ReportError(f"{path}: the first line must be {','.join(HEADER)}")
-    values = []
-    for number, fields in enumerate(rows[1:], 2):
-        if len(fields) != len(HEADER):
-            raise ReportError(f"{path}:{number}: expected {len(HEADER)} fields, got {len(fields)}")
-        row, where, value = fields[:3]
-        match = WHERE.fullmatch(where)
-        if not match:
-            raise ReportError(f"{path}:{number}: cannot read the place {where!r}")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise ReportError(f"{path}:{number}: not a number: {value!r}") from None
-        sample = -1 if match["statistic"] else int(match["sample"] or 0)
-        values.append(Value(row, match["corner"], sample, number_value))
-    return values
+    return [read_value(fields, f"{path}:{number}") for number, fields in enumerate(rows[1:], 2)]
 
 
-def strict_gaps(values):
-    """Per corner, the lowest canary set DRV over the samples less the highest bitcell DRV."""
-    by_corner = {}
+def read_value(fields, source):
+    if len(fields) != len(HEADER):
+        raise ReportError(f"{source}: expected {len(HEADER)} fields, got {len(fields)}")
+    row, where, text, _, netlist = fields
+    match = WHERE.fullmatch(where)
+    if not match:
+        raise ReportError(f"{source}: cannot read the place {where!r}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{source}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{source}: not a finite number: {text!r}")
+    if not netlist.strip():
+        raise ReportError(f"{source}: the netlist field is empty")
+    sample = -1 if match["statistic"] else int(match["sample"] or 0)
+    return Value(row, match["corner"], sample, netlist, value, source)
+
+
+# limits file
+
+def read_limits(path):
+    data = load_toml(path)
+    known = corner_names(data, path)
+    canary, bitcell = (spec_row(data, name, path) for name in (CANARY_ROW, BITCELL_ROW))
+    for key in ("samples", "corners"):
+        if canary[key] != bitcell[key]:
+            raise ReportError(f"{path}: {CANARY_ROW} and {BITCELL_ROW} must have the same {key}, "
+                              "as they come from the same runs")
+    unknown = [corner for corner in canary["corners"] if corner not in known]
+    if unknown:
+        raise ReportError(f"{path}: {CANARY_ROW} names corners with no [[corner]] table: {', '.join(unknown)}")
+    figures = {row["name"]: row["figure"] for row in (canary, bitcell)}
+    return Limits(str(path), canary["samples"], tuple(canary["corners"]), figures)
+
+
+def load_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: limits file not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{path}: not a TOML file ({error})") from None
+
+
+def corner_names(data, path):
+    tables = data.get("corner")
+    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+        raise ReportError(f"{path}: no [[corner]] tables")
+    return [table.get("name") for table in tables]
+
+
+def spec_row(data, name, path):
+    tables = data.get("spec")
+    tables = tables if isinstance(tables, list) else []
+    found = [table for table in tables if isinstance(table, dict) and table.get("name") == name]
+    if len(found) != 1:
+        raise ReportError(f"{path}: expected one [[spec]] row named {name}, found {len(found)}")
+    row = found[0]
+    samples, corners = row.get("samples"), row.get("corners")
+    if type(samples) is not int or samples < 1:
+        raise ReportError(f"{path}: row {name} needs a whole number of samples, got {samples!r}")
+    if not isinstance(corners, list) or not corners or not all(isinstance(corner, str) for corner in corners):
+        raise ReportError(f"{path}: row {name} needs a list of corners, got {corners!r}")
+    if not isinstance(row.get("figure"), str):
+        raise ReportError(f"{path}: row {name} has no figure")
+    return row
+
+
+# strict gap
+
+def samples_of(values):
+    """The gap rows' Monte Carlo samples by row, corner, sample and netlist."""
+    found = {}
     for value in values:
-        if value.row in (CANARY_ROW, BITCELL_ROW) and value.sample > 0:
-            by_corner.setdefault(value.corner, {}).setdefault(value.row, {})[value.sample] = value.value
-    if not by_corner:
+        if value.row not in (CANARY_ROW, BITCELL_ROW) or value.sample <= 0:
+            continue
+        if value.key in found:
+            raise ReportError(f"{value.row} at {value.corner} sample {value.sample} on the {value.netlist} "
+                              f"netlist appears twice, in {found[value.key].source} and {value.source}")
+        found[value.key] = value
+    return list(found.values())
+
+
+def group(samples, limits):
+    groups = {}
+    for value in samples:
+        if value.corner not in limits.corners:
+            raise ReportError(f"{value.source}: {value.corner} is not among the corners of "
+                              f"{value.row} in {limits.path}")
+        rows = groups.setdefault((value.corner, value.netlist), {CANARY_ROW: {}, BITCELL_ROW: {}})
+        rows[value.row][value.sample] = value.value
+    return groups
+
+
+def strict_gap(corner, netlist, rows, expected):
+    sets, bitcells = rows[CANARY_ROW], rows[BITCELL_ROW]
+    if set(sets) != set(bitcells):
+        raise ReportError(f"{corner} on the {netlist} netlist: {CANARY_ROW} has {len(sets)} samples and "
+                          f"{BITCELL_ROW} {len(bitcells)}; they must come from the same runs")
+    return StrictGap(corner, netlist, min(sets.values()), max(bitcells.values()), len(sets), expected)
+
+
+def strict_gaps(values, limits):
+    """Per corner and netlist, the lowest canary set DRV over the samples less the highest bitcell DRV."""
+    groups = group(samples_of(values), limits)
+    if not groups:
         raise ReportError(f"no samples of {CANARY_ROW} or {BITCELL_ROW}")
-    gaps = []
-    for corner, rows in by_corner.items():
-        sets, bitcells = rows.get(CANARY_ROW, {}), rows.get(BITCELL_ROW, {})
-        if set(sets) != set(bitcells):
-            raise ReportError(f"{corner}: {CANARY_ROW} has {len(sets)} samples and {BITCELL_ROW} "
-                              f"{len(bitcells)}; they must come from the same runs")
-        gaps.append(StrictGap(corner, min(sets.values()), max(bitcells.values()), len(sets)))
-    return sorted(gaps, key=lambda gap: gap.corner)
+    gaps = [strict_gap(corner, netlist, rows, limits.samples) for (corner, netlist), rows in groups.items()]
+    return sorted(gaps, key=lambda gap: (limits.corners.index(gap.corner), gap.netlist))
 
 
-def markdown(gaps, source, commit):
+def not_run(gaps, limits):
+    run = {gap.corner for gap in gaps}
+    return [corner for corner in limits.corners if corner not in run]
+
+
+# markdown
+
+def table(gaps, limits):
+    lines = [
+        "| Corner | Netlist | Samples | Lowest set DRV (mV) | Highest bitcell DRV (mV) | Strict gap (mV) | |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in limits.corners:
+        found = [gap for gap in gaps if gap.corner == corner]
+        lines += [f"| {gap.corner} | {gap.netlist} | {gap.samples} of {gap.expected} | {gap.lowest_set_mv:.2f} | "
+                  f"{gap.highest_bitcell_mv:.2f} | {gap.gap_mv:.2f} | {gap.status} |" for gap in found]
+        if not found:
+            lines.append(f"| {corner} | | 0 of {limits.samples} | | | | not run |")
+    return lines
+
+
+def markdown(gaps, limits, source, commit):
+    figures = " and ".join(f"{name} (`{figure}`)" for name, figure in limits.figures.items())
+    missing = not_run(gaps, limits)
     lines = [
         "# Strict DRV gap",
         "",
-        f"Generated by `garvis report` from {source}, written by `make gap-study` at commit {commit}. "
-        "Do not edit.",
+        f"Generated by `garvis report` from {source} against `{limits.path}`, written by `make gap-study` "
+        f"at commit {commit}. Do not edit.",
         "",
         "Each corner's lowest canary set DRV over its Monte Carlo samples, less the highest bitcell "
-        f"DRV over the same samples. The specification asks for at least {LIMIT_MV:g} mV.",
+        f"DRV over the same samples, from the rows {figures}. The specification asks for at least "
+        f"{LIMIT_MV:g} mV. A corner is judged only when it has all {limits.samples} samples.",
         "",
-        "| Corner | Samples | Lowest set DRV (mV) | Highest bitcell DRV (mV) | Strict gap (mV) | |",
-        "|---|---|---|---|---|---|",
     ]
-    for gap in gaps:
-        status = "met" if gap.gap_mv >= LIMIT_MV else "under the limit"
-        lines.append(f"| {gap.corner} | {gap.samples} | {gap.lowest_set_mv:.2f} | "
-                     f"{gap.highest_bitcell_mv:.2f} | {gap.gap_mv:.2f} | {status} |")
-    return "\n".join(lines) + "\n"
+    if missing:
+        lines += [f"{len(missing)} of the {len(limits.corners)} corners were not run.", ""]
+    return "\n".join(lines + table(gaps, limits)) + "\n"
 
 
 def commit_of(folder="."):
@@ -110,10 +244,11 @@ def commit_of(folder="."):
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def write(values_paths, out_path):
+def write(values_paths, limits_path, out_path):
+    limits = read_limits(limits_path)
     values = [value for path in values_paths for value in read_values(path)]
-    gaps = strict_gaps(values)
+    gaps = strict_gaps(values, limits)
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     sources = ", ".join(f"`{path}`" for path in values_paths)
-    Path(out_path).write_text(markdown(gaps, sources, commit_of()))
+    Path(out_path).write_text(markdown(gaps, limits, sources, commit_of()))
     return gaps

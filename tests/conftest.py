@@ -1,27 +1,20 @@
 import os
+import shutil
 
 import pytest
 
-from garvis import benches, design, post, spice
-
-NETLISTS = [os.path.abspath(f"cells/{cell}.spice") for cell in ("garvis_bitcell", "garvis_canary")]
+from garvis import runner, spice
 
 
 @pytest.fixture
-def simulate(monkeypatch, capsys):
-    """Renders a bench with the kit's models, runs it and returns the figures its post script prints."""
+def simulate():
+    """Runs a bench with the kit's models through garvis.runner and returns its post script's figures."""
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
 
-    def run(bench, folder, process, temp, seed=None, options=spice.OPTIONS, sizing=None):
-        sizing = sizing or design.load("design/sizing.toml")
-        header = spice.header(process, temp, seed=seed, options=options)
-        header += "".join(f"\n.include {path}" for path in NETLISTS)
-        spice.run(benches.render(bench, sizing, header=header), folder)
-        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        capsys.readouterr()
-        assert post.main([bench]) == 0
-        lines = capsys.readouterr().out.splitlines()
-        return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    def run(bench, folder, process, temp, seed=None, options=spice.OPTIONS, sizing=None, netlist="schematic"):
+        return runner.simulate(bench, folder, process, temp, seed, netlist, sizing, options)
 
     return run

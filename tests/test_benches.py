@@ -3,9 +3,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from garvis import benches, design, post
+from garvis import benches, design, measure, post
 
 FORWARD = "0 1.8\n0.3 1.8\n1.2 0\n1.8 0\n"
 REVERSE = "0 1.8\n0.45 1.8\n1.35 0\n1.8 0\n"
@@ -85,13 +86,77 @@ def test_unknown_bench(signoff, capsys, argv):
 
 # behavioural latch in ngspice
 
+LATCH_VDD = 1.8
+LATCH_ACCESS = 1 / 5e3      # access conductance with the wordline at VDD, in siemens
+LATCH_TOLERANCE_MV = 3
+
+
 def run_bench(name, folder):
-    header = ".param vdd=1.8\n" + LATCH.read_text()
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH; the latch tests run their decks in it")
+    header = f".param vdd={LATCH_VDD:g}\n" + LATCH.read_text()
     (folder / f"{name}.sp").write_text(benches.render(name, SIZING, header))
     subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, timeout=30, check=True)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def latch_legs(gate):
+    """Pull-up and pull-down conductances of one half of the latch against its gate node, in siemens."""
+    pull_up = 1 / 20e3 / (1 + np.exp(50 * (gate - 0.9)))
+    pull_down = 1 / 2e3 / (1 + np.exp(-50 * (gate - 0.9)))
+    return pull_up, pull_down
+
+
+def latch_half(gate, access):
+    """Output of one half of the latch for a forced gate, with its bitline at VDD, in volts.
+
+    The node current (VDD - V) * up - V * down + (VDD - V) * access is zero at
+    V = VDD * (up + access) / (up + down + access); access is zero with the wordline low.
+    """
+    pull_up, pull_down = latch_legs(gate)
+    return LATCH_VDD * (pull_up + access) / (pull_up + pull_down + access)
+
+
+def largest_square(access, grid):
+    """Side of the largest square in the Q = 0 lobe of the latch's butterfly, in volts.
+
+    The lobe lies between the reverse curve Q = f(QB) and the forward curve QB = f(Q). Each point
+    (f(q), q) of the reverse curve above Q = QB is a lower-left corner; the side d that reaches
+    the forward curve solves f(f(q) + d) = q + d, found by bisection since f falls. The latch is
+    symmetric, so the Q = 1 lobe is the mirror image of this one.
+    """
+    corner_qb = grid[latch_half(grid, access) < grid]
+    corner_q = latch_half(corner_qb, access)
+    low, high = np.zeros_like(corner_qb), np.full_like(corner_qb, LATCH_VDD)
+    for _ in range(50):
+        side = (low + high) / 2
+        fits = latch_half(corner_q + side, access) > corner_qb + side
+        low, high = np.where(fits, side, low), np.where(fits, high, side)
+    return float(low.max())
+
+
+def latch_snm_mv(access):
+    """Signed SNM of the latch from its transfer curve, by measure.snm and by largest_square, in mV."""
+    grid = np.linspace(0, LATCH_VDD, 180001)
+    curve = latch_half(grid, access)
+    signed = measure.snm((grid, curve), (grid, curve))
+    return 1000 * signed, 1000 * largest_square(access, grid)
+
+
+def latch_trip_mv():
+    """Bitline level at which the latch's Q = 1 state ceases to exist, with WL and BLB at VDD, in mV.
+
+    QB follows latch_half of Q. Setting the Q node current to zero with BL at b gives
+    b = Q - 5k * ((VDD - Q) * up(QB) - Q * down(QB)), one bitline level for each Q. Followed down
+    from Q = VDD, the Q = 1 branch ends at the first minimum of b: below it the state is gone.
+    """
+    q = np.linspace(LATCH_VDD, 0, 1800001)
+    pull_up, pull_down = latch_legs(latch_half(q, LATCH_ACCESS))
+    bitline = q - ((LATCH_VDD - q) * pull_up - q * pull_down) / LATCH_ACCESS
+    rising = np.diff(bitline) > 0
+    assert rising.any(), "the latch never loses Q = 1"
+    return 1000 * float(bitline[np.argmax(rising)])
+
+
 def test_write_search_on_a_latch(signoff, capsys):
     run_bench("write", signoff)
     lines = (signoff / "write_search.txt").read_text().splitlines()
@@ -100,25 +165,33 @@ def test_write_search_on_a_latch(signoff, capsys):
     assert lines[:2] == ["1800 1", "0 0"]
     assert post.main(["write"]) == 0
 
-    # The 5k access pulls Q to VDD/2 against the 20k pull-up at this bitline; QB rising
-    # weakens that pull-up, so the cell flips a little above it.
-    divider_mv = 1000 * (0.9 * (20 + 5) - 1.8 * 5) / 20
     trip_mv = float(capsys.readouterr().out.removeprefix("trip_mv = "))
-    assert trip_mv == pytest.approx(divider_mv, abs=25)
+    assert trip_mv == pytest.approx(latch_trip_mv(), abs=LATCH_TOLERANCE_MV)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_hold_butterfly_on_a_latch(signoff, capsys):
-    run_bench("hold", signoff)
+    hold_mv, hold_square_mv = latch_snm_mv(access=0.0)
+    read_mv, read_square_mv = latch_snm_mv(access=LATCH_ACCESS)
 
-    assert post.main(["hold"]) == 0
-    snm_mv = float(capsys.readouterr().out.removeprefix("snm_mv = "))
-    assert 0 < snm_mv < 900
+    assert hold_square_mv == pytest.approx(hold_mv, abs=0.1)
+    assert read_square_mv == pytest.approx(read_mv, abs=0.1)
+
+    # bench figures
+    figures = {}
+    for name in ("hold", "read"):
+        run_bench(name, signoff)
+        assert post.main([name]) == 0
+        figures[name] = float(capsys.readouterr().out.removeprefix("snm_mv = "))
+
+    # Allow a few mV: the 1 ohm forcing resistor carries the forced node's current, under 1 mA,
+    # which moves the forced node by under a millivolt from the swept level.
+    assert figures["hold"] == pytest.approx(hold_mv, abs=LATCH_TOLERANCE_MV)
+    assert figures["read"] == pytest.approx(read_mv, abs=LATCH_TOLERANCE_MV)
+    assert figures["read"] < figures["hold"] - 100
 
 
 def drv_grid(folder, skip=()):
-    settings = benches.SETTINGS
-    for supply in range(settings["drv_bottom_mv"], settings["drv_top_mv"] + 1, settings["drv_step_mv"]):
+    for supply in benches.drv_grid_mv():
         if supply in skip:
             continue
         for side in ("q", "qb"):
@@ -146,15 +219,25 @@ def test_drv_post_with_a_missing_supply(signoff, capsys, monkeypatch):
     assert capsys.readouterr().out == ""
 
 
-def search_lines(top, bottom, steps, threshold):
+def settled(state, held, supply_mv):
+    """Q and QB at the end and at the check of a settled cell, as a deck writes them: a full split or none."""
+    high = supply_mv / 1000
+    if not held:
+        return f"{high / 2:g} {high / 2:g} {high / 2:g} {high / 2:g}"
+    q, qb = (high, 0.0) if state == 1 else (0.0, high)
+    return f"{q:g} {qb:g} {q:g} {qb:g}"
+
+
+def search_lines(top, bottom, steps, threshold, state):
     """Records of the decks' bisection for a cell lost under threshold mV (None: held throughout)."""
     held_end, lost_end = top, bottom
-    lines = [f"{top} 1", f"{bottom} {0 if threshold is not None else 1}"]
+    bottom_held = threshold is None
+    lines = [f"{top} 1 {settled(state, True, top)}", f"{bottom} {int(bottom_held)} {settled(state, bottom_held, bottom)}"]
     if threshold is not None:
         for _ in range(steps):
             middle = (held_end + lost_end) / 2
             held = middle >= threshold
-            lines.append(f"{middle:.6g} {int(held)}")
+            lines.append(f"{middle:.6g} {int(held)} {settled(state, held, middle)}")
             held_end, lost_end = (middle, lost_end) if held else (held_end, middle)
     return "\n".join(lines) + "\n"
 
@@ -162,11 +245,11 @@ def search_lines(top, bottom, steps, threshold):
 def gap_records(folder, bitcell, canaries):
     """Records of a gap run whose cells are lost just under the given supplies (None: held throughout)."""
     settings = benches.SETTINGS
-    cells = {f"bit_{state}": ("bitcell", value) for state, value in zip((1, 0), bitcell)}
-    cells.update((cell["name"], ("canary", value)) for cell, value in zip(benches.CANARIES, canaries))
-    for name, (kind, threshold) in cells.items():
+    cells = {f"bit_{state}": ("bitcell", state, value) for state, value in zip((1, 0), bitcell)}
+    cells.update((cell["name"], ("canary", cell["state"], value)) for cell, value in zip(benches.CANARIES, canaries))
+    for name, (kind, state, threshold) in cells.items():
         lines = search_lines(settings[f"gap_{kind}_top_mv"], settings[f"gap_{kind}_bottom_mv"],
-                             settings["gap_steps"], threshold)
+                             settings["gap_steps"], threshold, state)
         (folder / f"gap_{name}.txt").write_text(lines)
 
 
@@ -201,7 +284,7 @@ def canary_records(folder, thresholds):
     for index, (zero, one) in enumerate(thresholds):
         for state, threshold in ((0, zero), (1, one)):
             lines = search_lines(settings["canary_top_mv"], settings["canary_bottom_mv"],
-                                 settings["canary_steps"], threshold)
+                                 settings["canary_steps"], threshold, state)
             (folder / f"canary_{index}_{state}.txt").write_text(lines)
 
 

@@ -9,7 +9,7 @@ def test_held_state_agrees_with_the_snm_zero(tmp_path, simulate, process, temp, 
     held = simulate("retention", tmp_path / "retention", process, temp, seed)
     butterfly = simulate("drv", tmp_path / "drv", process, temp, seed)
 
-    assert abs(held["drv_mv"] - butterfly["drv_mv"]) <= 3.0, (held, butterfly)
+    assert abs(held["drv_mv"] - butterfly["drv_mv"]) <= 2.0, (held, butterfly)
 
 
 @pytest.mark.parametrize("process, temp, seed, weaker, stronger", [
@@ -21,3 +21,12 @@ def test_drv_is_the_weaker_state_for_seeds_skewed_each_way(tmp_path, simulate, p
 
     assert figures["drv_mv"] == figures[f"state{weaker}_mv"], figures
     assert figures.get(f"state{stronger}_mv", 0.0) < figures["drv_mv"] - 30.0, figures
+
+
+def test_drv_above_500_mv_at_fs_125(tmp_path, simulate):
+    # seed 8 loses its 1 state near 520 mV at fs_125, above the 500 mV top the DRV searches once had
+    butterfly = simulate("drv", tmp_path / "drv", "fs", 125, 8)
+    held = simulate("retention", tmp_path / "retention", "fs", 125, 8)
+
+    assert 505 < butterfly["drv_mv"] < 560, butterfly
+    assert abs(held["drv_mv"] - butterfly["drv_mv"]) <= 2.0, (held, butterfly)

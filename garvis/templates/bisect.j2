@@ -1,5 +1,7 @@
 {#- bisection of one supply for each cell of searched (name, state, top, bottom, record), all in the
-    same transients; each cell's records go to its record file as 'mV held' lines, bracket ends first #}
+    same transients. Each cell is settled from its written state and judged alone by the held-state
+    rule of garvis.measure.held; its records go to its record file as 'mV held Q QB Q_early QB_early'
+    lines, bracket ends first #}
 {% for cell in searched %}
 let high_{{ cell.name }} = {{ cell.top }}
 let low_{{ cell.name }} = {{ cell.bottom }}
@@ -21,21 +23,22 @@ while step < {{ steps }}
 {% endfor %}
   tran {{ retention_step }} {{ retention_stop }} 0 {{ retention_max_step }}
 {% for cell in searched %}
-  let separation = v(x{{ cell.name }}.q) - v(x{{ cell.name }}.qb)
-  meas tran early_{{ cell.name }} find separation at={{ retention_check }}
-  let last = length(time) - 1
-  let split = separation[last]
-  set split_{{ cell.name }} = "$&split"
-  set early_text_{{ cell.name }} = "$&early_{{ cell.name }}"
+{% for node in ("q", "qb") %}
+  meas tran early_{{ node }}_{{ cell.name }} find v(x{{ cell.name }}.{{ node }}) at={{ retention_check }}
+  set early_{{ node }}_text_{{ cell.name }} = "$&early_{{ node }}_{{ cell.name }}"
+  let settled = v(x{{ cell.name }}.{{ node }})[length(time) - 1]
+  set {{ node }}_{{ cell.name }} = "$&settled"
+{% endfor %}
 {% endfor %}
   setplot const
   destroy all
 {% for cell in searched %}
   let sense = {{ cell.state }} * 2 - 1
-  let supply = try_{{ cell.name }} / 1000
-  let held = (sense * $split_{{ cell.name }} gt {{ retention_floor }} * supply) & (sense * $split_{{ cell.name }} ge {{ retention_keep }} * sense * $early_text_{{ cell.name }})
+  let share = sense * ($q_{{ cell.name }} - $qb_{{ cell.name }}) / (($q_{{ cell.name }} + $qb_{{ cell.name }} + abs($q_{{ cell.name }} - $qb_{{ cell.name }})) / 2)
+  let early_share = sense * ($early_q_text_{{ cell.name }} - $early_qb_text_{{ cell.name }}) / (($early_q_text_{{ cell.name }} + $early_qb_text_{{ cell.name }} + abs($early_q_text_{{ cell.name }} - $early_qb_text_{{ cell.name }})) / 2)
+  let held = (share gt {{ retention_ratio }}) & (share ge {{ retention_keep }} * early_share)
   let record_mv = try_{{ cell.name }}
-  echo "$&record_mv $&held" >> {{ cell.record }}
+  echo "$&record_mv $&held $q_{{ cell.name }} $qb_{{ cell.name }} $early_q_text_{{ cell.name }} $early_qb_text_{{ cell.name }}" >> {{ cell.record }}
   if step ge 0
     if held
       let high_{{ cell.name }} = try_{{ cell.name }}

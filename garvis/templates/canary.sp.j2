@@ -1,5 +1,6 @@
 * garvis canary: DRV of each canary set at its VCTRL setting, without mismatch
 {{ header }}
+{% from "writer.j2" import writer with context %}
 * Without mismatch the three replicas of a set are identical, so one replica of a '0' and a '1'
 * cell stands for each set. Supplies and gate levels are Norton pairs through 1 ohm, as in gap.
 {% set cells = [] %}
@@ -18,12 +19,12 @@ x{{ name }} 0 s{{ name }} 0 vctrl{{ set_index }} s{{ name }} 0 s{{ name }} 0 gar
 {% endif %}
 is{{ name }} 0 s{{ name }} {{ canary_top_mv / 1000 }}
 rs{{ name }} s{{ name }} 0 1
-a{{ name }}h %vd(writec 0) %gd(s{{ name }} x{{ name }}.{{ "qb" if state == 0 else "q" }}) writer
-a{{ name }}l %vd(writec 0) %gd(x{{ name }}.{{ "q" if state == 0 else "qb" }} 0) writer
+{{ writer(name ~ "h", "writec", "s" ~ name, "x" ~ name ~ (".qb" if state == 0 else ".q")) }}
+{{ writer(name ~ "l", "writec", "x" ~ name ~ (".q" if state == 0 else ".qb"), "0") }}
 {% endfor %}
 {% endfor %}
 vwritec writec 0 pwl(0 1 1n 1 {{ write_release }} 0)
-.model writer aswitch(cntl_off=0 cntl_on=1 r_off={{ open }} r_on={{ tie }} log=TRUE)
+{% include "settle_options.j2" %}
 
 .control
 {% set searched, steps = cells, canary_steps %}

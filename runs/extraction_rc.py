@@ -1,0 +1,179 @@
+"""Bitcell DC figures on the rc and the c extraction, from two scratch copies run by signoff sim."""
+
+import argparse
+import csv
+import subprocess
+from pathlib import Path
+
+CORNERS = ["tt_27", "ss_m40", "fs_125"]
+FIGURES = [
+    ("hold", "hold_snm", "Hold SNM", "mV"),
+    ("read", "read_snm", "Read SNM", "mV"),
+    ("read", "read_current", "Read current", "uA"),
+    ("write", "write_trip", "Write trip", "mV"),
+    ("drv", "drv_corners", "DRV without mismatch", "mV"),
+    ("drv", "drv_mc", "DRV, worst of 50 samples", "mV"),
+]
+
+
+def read_values(root, bench, corner):
+    path = Path(root) / "build" / "study" / f"{bench}_{corner}" / "spec" / "values.csv"
+    values = {}
+    for line in csv.DictReader(path.open()):
+        values.setdefault(line["row"], {})[line["where"]] = float(line["value"])
+    return values
+
+
+def read_statuses(root, bench, corner):
+    log = Path(root) / "build" / f"study_{bench}_{corner}.log"
+    statuses = {}
+    for line in log.read_text().split("\n"):
+        if line.startswith("row "):
+            row, status = line[4:].split(":")[0].split(", ")
+            statuses[row] = status
+    return statuses
+
+
+def read_times(path):
+    times = {}
+    for line in Path(path).read_text().split("\n"):
+        fields = line.split()
+        if len(fields) == 5:
+            copy, bench, corner, status, seconds = fields
+            times[copy, bench, corner] = (int(status), float(seconds))
+    return times
+
+
+def figure(values, row, corner):
+    found = values[row]
+    if row == "drv_mc":
+        return max(found.values())
+    return found[corner]
+
+
+def commit():
+    repo = Path(__file__).resolve().parent.parent
+    head = subprocess.run(["git", "-C", repo, "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    status = subprocess.run(["git", "-C", repo, "status", "--porcelain", "--untracked-files=no"],
+                            capture_output=True, text=True, check=True).stdout
+    return head + (" with uncommitted changes" if status.strip() else "")
+
+
+parser = argparse.ArgumentParser()
+parser.add_argument("--rc", default="/tmp/rcstudy")
+parser.add_argument("--c", default="/tmp/cstudy")
+parser.add_argument("--times", default="/tmp/rcstudy_runs/times.txt")
+parser.add_argument("--out", default=str(Path(__file__).with_suffix(".md")))
+args = parser.parse_args()
+times = read_times(args.times)
+
+# table rows
+rows = []
+largest = {}
+sample_shift = {}
+for corner in CORNERS:
+    for bench, row, name, unit in FIGURES:
+        rc_values = read_values(args.rc, bench, corner)
+        c_values = read_values(args.c, bench, corner)
+        rc, c = figure(rc_values, row, corner), figure(c_values, row, corner)
+        difference = rc - c
+        percent = 100 * difference / c
+        rc_time = times[("rcstudy", bench, corner)][1]
+        c_time = times[("cstudy", bench, corner)][1]
+        rows.append(f"| {corner} | {name} | {unit} | {rc:.2f} | {c:.2f} | {difference:+.2f} | "
+                    f"{percent:+.1f}% | {rc_time:.1f} | {c_time:.1f} |")
+        if name not in largest or abs(difference) > abs(largest[name][0]):
+            largest[name] = (difference, percent, corner, unit)
+        if row == "drv_mc":
+            shifts = [abs(rc_values[row][where] - c_values[row][where]) for where in c_values[row]]
+            sample_shift[corner] = max(shifts)
+
+# exits and verdicts
+exits = {}
+for (copy, bench, corner), (status, _) in times.items():
+    if status:
+        exits.setdefault((bench, corner), []).append(copy)
+changed = []
+for corner in CORNERS:
+    for bench in dict.fromkeys(bench for bench, _, _, _ in FIGURES):
+        if read_statuses(args.rc, bench, corner) != read_statuses(args.c, bench, corner):
+            changed.append(f"{bench} at {corner}")
+
+# summary
+supply_rows = [largest[name] for bench, _, name, _ in FIGURES if bench != "drv"]
+drv_rows = [largest[name] for bench, _, name, _ in FIGURES if bench == "drv"]
+worst_percent = max(abs(percent) for _, percent, _, _ in supply_rows)
+worst_drv = max(abs(difference) for difference, _, _, _ in drv_rows)
+ratios = [times[("rcstudy", bench, corner)][1] / times[("cstudy", bench, corner)][1]
+          for bench in ("hold", "read", "write", "drv") for corner in CORNERS]
+
+# report
+text = ["# Bitcell DC figures with and without wiring resistance", ""]
+text.append(
+    "The bitcell's DC figures are compared here on its netlist extracted with resistance and capacitance "
+    "(`parasitics = \"rc\"`) and with capacitance alone (`\"c\"`). The figures taken at 1.8 V move by a few "
+    "percent, so the bitcell keeps \"rc\" in sign-off. The canary is extracted with \"c\", because its only "
+    "figures are retention voltages, which move by hundredths of a millivolt here, while its resistor nodes "
+    "made the settle transients at -40 C six to thirty times slower.")
+text.append("")
+text.append(
+    f"Generated by `runs/extraction_rc.py` from two scratch copies of the project, {args.rc} and {args.c}, "
+    f"taken at commit {commit()} and identical except for the two `parasitics` lines of `signoff/bitcell.toml`. "
+    "In each copy, after `make all`, `signoff sim signoff/bitcell.toml BENCH --corner CORNER -j 2 "
+    "--out build/study/BENCH_CORNER` ran the hold, read, write and drv benches "
+    "at tt_27, ss_m40 and fs_125 on the extracted netlists, one run at a time, with the rc and c runs of each "
+    "bench and corner back to back. The drv bench runs its 50 Monte Carlo samples at every corner given, with "
+    "the same seeds on both netlists. Times are the wall time of each signoff sim call, which includes extraction, "
+    f"on a machine shared with other simulations; the rc runs took {min(ratios):.1f} to {max(ratios):.1f} "
+    "times as long as the c runs.")
+text.append("")
+
+text.append("## Figures")
+text.append("")
+text.append("Difference is rc less c; the percentage is of the c value.")
+text.append("")
+text.append("| Corner | Figure | Unit | rc | c | Difference | | rc time (s) | c time (s) |")
+text.append("|---|---|---|---|---|---|---|---|---|")
+text.extend(rows)
+text.append("")
+
+text.append("## Largest differences")
+text.append("")
+text.append("| Figure | Largest difference | | Corner |")
+text.append("|---|---|---|---|")
+for _, _, name, _ in FIGURES:
+    difference, percent, corner, unit = largest[name]
+    text.append(f"| {name} | {difference:+.2f} {unit} | {percent:+.1f}% | {corner} |")
+text.append("")
+text.append(
+    f"Resistance moves the figures taken at 1.8 V by up to {worst_percent:.1f}%, and the nominal and "
+    f"worst-sample DRV by at most {worst_drv:.2f} mV. The largest change of any one sample's DRV was "
+    + ", ".join(f"{shift:.2f} mV at {corner}" for corner, shift in sample_shift.items()) + ".")
+if changed:
+    text.append(f"The verdict of a row differs between the netlists for {', '.join(changed)}.")
+else:
+    text.append("No row's verdict differs between the two netlists.")
+for (bench, corner), copies in exits.items():
+    where = "both copies" if len(copies) == 2 else f"the {copies[0][:-5]} copy only"
+    missed = [row for row, status in read_statuses(args.c, bench, corner).items() if status == "missed"]
+    if missed:
+        reason = (f"the runs finished, but {', '.join(missed)} missed its limit, as `--corner` holds a row "
+                  "at the corner given even where the specification does not")
+    else:
+        reason = "see build/study_BENCH_CORNER.log in the copy"
+    text.append(f"signoff sim exited with an error for {bench} at {corner} on {where}: {reason}.")
+text.append("")
+
+text.append("## Where the difference comes from")
+text.append("")
+text.append(
+    "The rc netlist of the bitcell has about 240 ohm in series with each bitline, 720 ohm from the VDD port "
+    "to a pull-up source and 300 ohm from the VSS port to a pull-down source. At 1.8 V these carry tens to "
+    "hundreds of microamps: the current of the inverter that the hold and read benches fight when they force "
+    "an inner node, and the current through the access transistor in the read and write benches. The cell "
+    "then sees a lower supply, a higher ground and more resistance to the bitline. The drv bench sweeps supplies of 800 mV "
+    "and less, where these currents are too small to matter.")
+text.append("")
+
+Path(args.out).write_text("\n".join(text))

@@ -12,7 +12,8 @@ Two commands do all the set-up on a fresh machine (a virtual environment in `.ve
 packages of `pyproject.toml`):
 
     make signoff     # build netlists, layouts and benches from design/sizing.toml, then signoff run signoff/bitcell.toml
-    make test        # the unit tests
+    make test        # the unit tests and one ngspice case of each retention comparison
+    make agreement   # every retention comparison at three corners into runs/agreement.md (about an hour on 6 cores)
 
 The project needs these tools on the machine: `signoff`, Magic, Netgen, KLayout and ngspice, with
 the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line
@@ -30,8 +31,9 @@ the registry, so none was replaced.
 | `garvis/netlist.py` | writes `cells/*.spice`, the schematics that LVS and the benches use |
 | `garvis/layout.py` | design rule table and the Magic Tcl generators of `garvis_bitcell` and `garvis_tap` |
 | `garvis/templates/` | Jinja2 bench templates, rendered into `build/benches/` |
-| `garvis/measure.py`, `garvis/post.py` | signed butterfly SNM, DRV, search checks, the replica vote and the bench post scripts |
-| `garvis/spice.py` | model header and batch ngspice runs outside sign-off (tests, studies) |
+| `garvis/measure.py`, `garvis/post.py` | signed butterfly SNM, DRV, the held-state rule, search checks, the replica vote and the bench post scripts |
+| `garvis/spice.py`, `garvis/runner.py` | model header, batch ngspice runs and benches run outside sign-off (tests, studies) |
+| `garvis/agreement.py` | `make agreement`: each retention figure against a second method at tt_27, ss_m40 and fs_125 |
 | `garvis/report.py` | `garvis report`: the strict DRV gap from sign-off's values file |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
@@ -51,6 +53,11 @@ compares the copies.
 | `retention` | bisection of VDD from each written state, settled by transients | `drv_mv`, `state0_mv`, `state1_mv` |
 | `gap` | the bitcell from both states and one canary set at the lowest VCTRL, seven supplies bisected together | `drv_gap_mv`, `canary_drv_mv`, `bitcell_drv_mv` |
 | `canary` | each of the eight sets at its VCTRL, without mismatch | `drv_N_mv`, `min_step_mv` |
+| `confirm` | one cell searched alone in a narrow bracket, with ten times the settle and reltol at 1e-4 | second method for a canary figure |
 
-`retention` is the second simulation of the DRV and runs in the tests only. `gap` is not in the
-sign-off configuration yet, because its 750 runs don't fit the CI budget (see `signoff/pending`).
+The retention benches settle each cell for 1e4 s from its written state and call it held when its
+split has the written sign and exceeds 10% of the higher storage node, and that share has not fallen
+below half of what it was at 1e3 s. `retention` and `confirm` are second methods and run in the tests and in
+`make agreement` only. `gap` is not in the sign-off configuration yet (see `signoff/pending`).
+The canary is extracted with capacitance only and the bitcell with resistance too; `runs/extraction_rc.md` compares
+the DC figures with and without resistance.
