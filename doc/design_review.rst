@@ -314,10 +314,20 @@ sign-off, the canary configuration and the size search.
        deck. ``test_write_search_on_a_latch``: 687.59 against 687.52 mV.
    * - R6
      - A sign-off run noted that a ``drv`` operating point converged only by
-       ngspice's transient fallback, without saying where.
-     - See ``garvis:bench:drv_fallback`` in ``signoff/pending`` until the run
-       is found.
-     - open.
+       ngspice's transient fallback, without saying where. It was ss_m40
+       without mismatch, at 120 mV, point 86 of the sweep that forces ``Q``:
+       gmin and source stepping failed, and the fallback put ``QB`` at
+       66.56 mV where the DC solution, with both nodes forced, is 64.45 mV.
+       The cell draws about 1e-16 A there, and the branch currents of the
+       voltage sources failed the convergence test at abstol 1e-20.
+     - Every source of bench ``drv`` is a Norton pair, and each forced node
+       is driven by a controlled current into the tie resistor, so that no
+       voltage source carries a branch current.
+     - ``test_drv_converges_directly_at_ss_m40_120_mv`` runs that supply
+       alone and finds no stepping or fallback in the log, and
+       ``test_drv_voltage_sources_drive_only_controls`` checks the deck. The
+       15 corners and the 50 samples at tt_27 gave the same DRV before and
+       after within 0.01 mV, and that point's ``QB`` now reads 64.43 mV.
 
 The held-state rule
 ~~~~~~~~~~~~~~~~~~~
@@ -330,9 +340,17 @@ the rule needs no probe of ``VVDD``. A cell that lost its state either flips or
 slides to its one equilibrium near ``Q`` = ``QB``, where the split is under 2%
 of the higher node at every corner tried. A balanced cell still draining
 towards that equilibrium loses share between the two checks, while a held
-canary whose ``VVDD`` is still sagging keeps it. Each verdict uses that cell's
-own nodes only, and the post scripts recompute every verdict from the recorded
-``Q`` and ``QB`` and fail the run on any disagreement with the deck.
+canary whose ``VVDD`` is still sagging keeps it. Last, the higher node must
+exceed 20 mV, the thermal voltage at -40 C. Under that level a latch has no
+gain left to hold a bit, and a canary whose ``VVDD`` had collapsed to a few
+millivolts kept a share of over 10% from leakage offsets alone: in the first
+``make gap-study`` with this rule, two replicas of sample 47 at ss_m40 read
+held down to 81.5 and 51.9 mV with both nodes under 2 mV, and the lowest set
+came out at 88.04 mV against a bitcell at 164.89 mV. No held state near a DRV
+in the agreement matrix has its higher node under 29 mV. Each verdict uses
+that cell's own nodes only, and the post scripts recompute every verdict from
+the recorded ``Q`` and ``QB`` and fail the run on any disagreement with the
+deck.
 
 Four settings of the settle transient were found to decide outcomes:
 

@@ -35,6 +35,8 @@ SETTINGS = {
     "retention_check": "1e3",   # the split's share of the higher node must not halve from here to the end
     "retention_keep": 0.5,
     "retention_ratio": 0.1,     # smallest split of a held state, as a share of the higher storage node
+    # lowest higher node of a held state: kT/q at -40 C, under which no latch has gain enough to hold
+    "retention_level_mv": 20,
     "retention_trtol": 1,
     "retention_reltol": "1e-3",
     "write_release": "11n",     # end of the ramp that opens the write switches

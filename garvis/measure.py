@@ -138,26 +138,28 @@ def split_share(state, q, qb):
     return sense * (q - qb) / higher if higher > 0 else 0.0
 
 
-def held(state, settled, early, ratio, keep):
+def held(state, settled, early, ratio, keep, level):
     """Held-state rule for a cell settled from its written state; settled and early are (Q, QB) in volts.
 
     The share of the split in the higher storage node (VDD for the bitcell, VVDD for a held canary) must
     exceed ratio at the end, and must not have fallen below keep times its value at the earlier check.
     A cell that slides to its one equilibrium near Q = QB fails the first test, and one still
-    draining towards it the second. A canary whose VVDD is still sagging keeps its share.
+    draining towards it the second. A canary whose VVDD is still sagging keeps its share. The higher
+    node must also exceed level, in volts: a canary whose VVDD has collapsed to a few millivolts can
+    keep a share of its split from leakage offsets alone, with no latch gain left.
     """
     final = split_share(state, *settled)
-    return final > ratio and final >= keep * split_share(state, *early)
+    return final > ratio and max(settled) > level and final >= keep * split_share(state, *early)
 
 
-def read_settled_records(path, state, ratio, keep):
+def read_settled_records(path, state, ratio, keep, level):
     """Records of a retention search, 'mV held Q QB Q_early QB_early' a line, each verdict checked against held()."""
     table = read_table(path, 6)
     records = []
     for number, (supply_mv, flag, q, qb, q_early, qb_early) in enumerate(table, 1):
         if flag not in (0, 1):
             raise MeasureError(f"{path}:{number}: the held column must be 0 or 1")
-        verdict = held(state, (q, qb), (q_early, qb_early), ratio, keep)
+        verdict = held(state, (q, qb), (q_early, qb_early), ratio, keep, level)
         if verdict != bool(flag):
             raise MeasureError(f"{path}:{number}: the deck read {'held' if flag else 'lost'} but the "
                                f"rule gives {'held' if verdict else 'lost'} for Q = {q:g}, QB = {qb:g}")

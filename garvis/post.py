@@ -56,7 +56,8 @@ def drv(folder):
 def state_search(path, state, resolution_mv):
     """Boundary of one written state's search, or None where the state is held at both ends."""
     settings = benches.SETTINGS
-    records = measure.read_settled_records(path, state, settings["retention_ratio"], settings["retention_keep"])
+    records = measure.read_settled_records(path, state, settings["retention_ratio"], settings["retention_keep"],
+                                           settings["retention_level_mv"] / 1000)
     if len(records) >= 2 and records[0][1] and records[1][1]:
         return None
     return measure.search_result(records, resolution_mv)

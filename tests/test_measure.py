@@ -300,11 +300,12 @@ def test_set_that_never_fails_has_no_drv(replicas):
 
 RATIO = 0.1
 KEEP = 0.5
+LEVEL = 0.02
 
 
 @pytest.mark.parametrize("state, settled", [(1, (0.3, 0.0)), (0, (0.0, 0.3))])
 def test_full_split_is_held(state, settled):
-    assert measure.held(state, settled, settled, ratio=RATIO, keep=KEEP)
+    assert measure.held(state, settled, settled, ratio=RATIO, keep=KEEP, level=LEVEL)
 
 
 @pytest.mark.parametrize("state, sense", [(1, 1), (0, -1)])
@@ -315,19 +316,19 @@ def test_split_either_side_of_the_ratio(state, sense, share, expected):
     low = high * (1 - share)
     settled = (high, low) if sense == 1 else (low, high)
 
-    assert measure.held(state, settled, settled, ratio=RATIO, keep=KEEP) is expected
+    assert measure.held(state, settled, settled, ratio=RATIO, keep=KEEP, level=LEVEL) is expected
 
 
 def test_ratio_follows_the_higher_node_not_the_supply():
     # 20 mV is 1% of a 1.8 V supply but 16% of the 0.125 V that a sagged canary supply gives
-    assert measure.held(0, (0.105, 0.125), (0.105, 0.125), ratio=RATIO, keep=KEEP)
-    assert not measure.held(0, (1.78, 1.8), (1.78, 1.8), ratio=RATIO, keep=KEEP)
+    assert measure.held(0, (0.105, 0.125), (0.105, 0.125), ratio=RATIO, keep=KEEP, level=LEVEL)
+    assert not measure.held(0, (1.78, 1.8), (1.78, 1.8), ratio=RATIO, keep=KEEP, level=LEVEL)
 
 
 def test_single_equilibrium_near_the_diagonal_is_lost():
     # the lost '0' canary of the first failing case: Q = QB within 5 mV near VVDD at fs_125
-    assert not measure.held(0, (0.21265, 0.21802), (0.2158, 0.21566), ratio=RATIO, keep=KEEP)
-    assert not measure.held(1, (0.27717, 0.27368), (0.27558, 0.27465), ratio=RATIO, keep=KEEP)
+    assert not measure.held(0, (0.21265, 0.21802), (0.2158, 0.21566), ratio=RATIO, keep=KEEP, level=LEVEL)
+    assert not measure.held(1, (0.27717, 0.27368), (0.27558, 0.27465), ratio=RATIO, keep=KEEP, level=LEVEL)
 
 
 @pytest.mark.parametrize("kept, expected", [(0.501, True), (0.499, False)])
@@ -336,29 +337,43 @@ def test_split_still_draining_is_lost(kept, expected):
     early = (0.2, 0.0)
     settled = (0.2, 0.2 - 0.2 * kept)
 
-    assert measure.held(1, settled, early, ratio=RATIO, keep=KEEP) is expected
+    assert measure.held(1, settled, early, ratio=RATIO, keep=KEEP, level=LEVEL) is expected
 
 
 def test_sagging_canary_supply_is_held():
     # ss_m40, set 0 at 507 mV: VVDD falls from 0.107 V to 0.061 V between the checks and the split
     # with it, while the cell keeps nine tenths of its supply as split
-    assert measure.held(0, (0.003, 0.0536), (0.0005, 0.1063), ratio=RATIO, keep=KEEP)
+    assert measure.held(0, (0.003, 0.0536), (0.0005, 0.1063), ratio=RATIO, keep=KEEP, level=LEVEL)
 
 
 def test_flipped_cell_is_lost():
-    assert not measure.held(1, (0.0, 0.3), (0.0, 0.3), ratio=RATIO, keep=KEEP)
-    assert not measure.held(0, (0.3, 0.0), (0.3, 0.0), ratio=RATIO, keep=KEEP)
+    assert not measure.held(1, (0.0, 0.3), (0.0, 0.3), ratio=RATIO, keep=KEEP, level=LEVEL)
+    assert not measure.held(0, (0.3, 0.0), (0.3, 0.0), ratio=RATIO, keep=KEEP, level=LEVEL)
+
+
+@pytest.mark.parametrize("higher, expected", [(0.0201, True), (0.0199, False)])
+def test_collapsed_supply_either_side_of_the_level(higher, expected):
+    # ss_m40, sample 47 of the gap study: a '0' canary whose VVDD collapsed to 1.9 mV kept a 10% split in its written
+    # sense from leakage offsets alone
+    settled = (0.5 * higher, higher)
+
+    assert measure.held(0, settled, settled, ratio=RATIO, keep=KEEP, level=LEVEL) is expected
+
+
+def test_collapsed_canary_of_sample_47_is_lost():
+    assert not measure.held(0, (0.00165685, 0.00184662), (0.00165934, 0.00184545), ratio=RATIO, keep=KEEP,
+                            level=LEVEL)
 
 
 def test_unpowered_cell_is_lost():
-    assert not measure.held(1, (0.0, 0.0), (0.0, 0.0), ratio=RATIO, keep=KEEP)
+    assert not measure.held(1, (0.0, 0.0), (0.0, 0.0), ratio=RATIO, keep=KEEP, level=LEVEL)
 
 
 def test_settled_records_parse(tmp_path):
     path = tmp_path / "gap_c0r1.txt"
     path.write_text("1000 1 0.001 0.6 0.001 0.6\n50 0 0.02 0.02 0.02 0.02\n")
 
-    assert measure.read_settled_records(path, 0, RATIO, KEEP) == [(1000.0, True), (50.0, False)]
+    assert measure.read_settled_records(path, 0, RATIO, KEEP, LEVEL) == [(1000.0, True), (50.0, False)]
 
 
 @pytest.mark.parametrize("text, match", [
@@ -376,4 +391,4 @@ def test_settled_records_reject(tmp_path, text, match):
         path.write_text(text)
 
     with pytest.raises(measure.MeasureError, match=match):
-        measure.read_settled_records(path, 0, RATIO, KEEP)
+        measure.read_settled_records(path, 0, RATIO, KEEP, LEVEL)

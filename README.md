@@ -56,8 +56,8 @@ compares the copies.
 | `confirm` | one cell searched alone in a narrow bracket, with ten times the settle and reltol at 1e-4 | second method for a canary figure |
 
 The retention benches settle each cell for 1e4 s from its written state and call it held when its
-split has the written sign and exceeds 10% of the higher storage node, and that share has not fallen
-below half of what it was at 1e3 s. `retention` and `confirm` are second methods and run in the tests and in
+split has the written sign and exceeds 10% of the higher storage node, that share has not fallen
+below half of what it was at 1e3 s, and the higher node exceeds 20 mV. `retention` and `confirm` are second methods and run in the tests and in
 `make agreement` only. `gap` is not in the sign-off configuration yet (see `signoff/pending`).
 The canary is extracted with capacitance only and the bitcell with resistance too; `runs/extraction_rc.md` compares
 the DC figures with and without resistance.
