@@ -346,8 +346,8 @@ gain left to hold a bit, and a canary whose ``VVDD`` had collapsed to a few
 millivolts kept a share of over 10% from leakage offsets alone: in the first
 ``make gap-study`` with this rule, two replicas of sample 47 at ss_m40 read
 held down to 81.5 and 51.9 mV with both nodes under 2 mV, and the lowest set
-came out at 88.04 mV against a bitcell at 164.89 mV. No held state near a DRV
-in the agreement matrix has its higher node under 29 mV. Each verdict uses
+came out at 88.04 mV against a bitcell at 164.89 mV. With the level in the
+rule the lowest set at ss_m40 is 470.26 mV over the same 50 samples. Each verdict uses
 that cell's own nodes only, and the post scripts recompute every verdict from
 the recorded ``Q`` and ``QB`` and fail the run on any disagreement with the
 deck.
@@ -382,7 +382,11 @@ Four settings of the settle transient were found to decide outcomes:
 A cell whose written state is the one its mismatch favours has no fold to
 lose: its split shrinks smoothly as the supply falls, and the 10% threshold
 then sets its figure. In seed 8 at fs_125 both cells of replica 1 end near
-that threshold (9.8% and 9.7% one step under their figures). The threshold
-stands for a detector that must tell the stored value from a split of 10% of
-the cell's own supply, and the canary bank's detector (release 0.3) will be
-held to it.
+that threshold (9.8% and 9.7% one step under their figures). At ss_m40 such a
+cell slides down with its collapsing ``VVDD``, and the 20 mV level sets its
+figure instead: the cell that decides the set of seed 8 in bench ``gap``,
+c0r2, is held at 524.54 mV with its higher node at 20.07 mV. Both thresholds
+stand for a detector that must tell the stored value from a split of 10% of the
+cell's own supply and from a supply of 20 mV, and the canary bank's detector
+(release 0.3) must be held to them. This is open as
+``garvis:study:canary_threshold``.
