@@ -36,9 +36,9 @@ in ``signoff/pending``.
        ``garvis_canary`` and ``garvis_bitcell`` as extracted, and
        ``garvis report`` computes the strict gap, tested by
        ``test_strict_gap_of_the_two_dies`` in both orders (-40 mV). open: at
-       8 s a run at 27 C and 50 to 100 s at -40 C the 750 runs of the two
-       rows don't fit CI, so the bench stays out of the configuration and its
-       figures at three corners are in ``runs/bitcell_gap.md``
+       about 12 s a run at 27 C and 20 to 50 s at ss_m40 the 750 runs of the
+       two rows don't fit CI, so the bench stays out of the configuration and
+       its figures at three corners are in ``runs/bitcell_gap.md``
        (``bitcell:spec:drv_gap``, ``bitcell:spec:drv_gap_3sigma``,
        ``garvis:study:strict_gap``).
    * - 2
@@ -61,11 +61,11 @@ in ``signoff/pending``.
        CI and budgets), both supplies of a ``gap`` sample in the same
        operating points, the pattern test at four corners with "c"
        parasitics, and no in-array DC rows.
-     - ``runs/ci_times.md`` records each CI step's measured time: 19 min 38 s
-       on 8 cores and about 25 min projected on 2, most of it the ``canary``
-       bench's run at ss_m40. open: bench ``gap`` and the header fault, whose
-       1500 runs would take hours with the present held-state test
-       (``garvis:ci:gap_budget``), and the arrays (``array:spec:pattern``).
+     - ``runs/ci_times.md`` records each CI step's measured time on a clean
+       clone and its projection on 2 cores. open: bench ``gap`` and the
+       header fault, whose 1500 runs would take hours with the present
+       held-state test (``garvis:ci:gap_budget``), and the arrays
+       (``array:spec:pattern``).
    * - 4
      - A ``.nodeset`` operating point read ``Q`` = ``QB`` = 144 mV at 160 mV
        on a balanced cell at tt_27 and put its DRV 20 mV high.
