@@ -172,9 +172,9 @@ Found while building
 * A balanced cell below its DRV does not flip. It slides to its one
   equilibrium on ``Q`` = ``QB``, where a sign test still reads the written
   state. With the sign alone, the retention search put the nominal cell's DRV
-  at 95 mV at tt_27, against an SNM zero of 198 mV. The settle step therefore
-  also counts a state as lost when its split ends under 1% of the supply or
-  falls by more than half between 100 s and 1000 s. The same cell's signed SNM
+  at 95 mV at tt_27, against an SNM zero of 198 mV. The held-state rule
+  (third review below) therefore also judges the split's share of the higher
+  storage node and whether it is still falling. The same cell's signed SNM
   reads zero, give or take a few tens of microvolts, below its DRV, so
   ``garvis.measure.drv`` extrapolates the zero from the two grid points above
   such a point (``test_drv_of_a_balanced_cell_extrapolates``).
@@ -188,9 +188,9 @@ Found while building
   sign-off sets. Our own runs set it too. Without it the nominal DRV at ss_m40
   read 105.7 mV instead of 88.1 mV, and the mismatch draws differ.
 * At ss_m40 a cell close to its DRV takes tens of seconds to leave a state it
-  can't hold, so the retention search settles for 1000 s of simulated time.
-  With a settle of 1 s the nominal cell at ss_m40 held both states down to
-  50 mV, the bottom of the bracket.
+  can't hold, so the retention searches settle for a long time (1000 s then,
+  1e4 s now). With a settle of 1 s the nominal cell at ss_m40 held both states
+  down to 50 mV, the bottom of the bracket.
 * The gap bench settles every cell with a transient, because releasing the
   write switches step by step in a DC sweep landed the nominal cell on its
   metastable point (``Q`` = ``QB`` = 331 mV at a 500 mV supply, tt_27).
