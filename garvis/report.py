@@ -11,7 +11,7 @@ from pathlib import Path
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CANARY_ROW = "canary_drv"
 BITCELL_ROW = "bitcell_drv_corners"
-LIMIT_MV = 30.0
+GAP_ROW = "drv_gap"
 WHERE = re.compile(r"(?P<corner>[a-z]{2}_m?\d+)(?: sample (?P<sample>\d+)|(?P<statistic>, \S+ of \d+ samples))?")
 
 
@@ -39,6 +39,7 @@ class Limits:
     samples: int
     corners: tuple
     figures: dict
+    gap_mv: float     # the least gap the specification allows
 
 
 @dataclass(frozen=True)
@@ -49,6 +50,7 @@ class StrictGap:
     highest_bitcell_mv: float
     samples: int
     expected: int
+    limit_mv: float
 
     @property
     def gap_mv(self):
@@ -62,7 +64,7 @@ class StrictGap:
     def status(self):
         if not self.complete:
             return f"{self.samples} of {self.expected} samples"
-        return "met" if self.gap_mv >= LIMIT_MV else "under the limit"
+        return "met" if self.gap_mv >= self.limit_mv else "under the limit"
 
 
 # values file
@@ -114,7 +116,18 @@ def read_limits(path):
     if unknown:
         raise ReportError(f"{path}: {CANARY_ROW} names corners with no [[corner]] table: {', '.join(unknown)}")
     figures = {row["name"]: row["figure"] for row in (canary, bitcell)}
-    return Limits(str(path), canary["samples"], tuple(canary["corners"]), figures)
+    return Limits(str(path), canary["samples"], tuple(canary["corners"]), figures, gap_limit(data, path))
+
+
+def gap_limit(data, path):
+    """The least gap the specification allows, from the drv_gap row."""
+    found = [table for table in data.get("spec", []) if isinstance(table, dict) and table.get("name") == GAP_ROW]
+    if len(found) != 1:
+        raise ReportError(f"{path}: expected one [[spec]] row named {GAP_ROW}, found {len(found)}")
+    minimum = found[0].get("min")
+    if isinstance(minimum, bool) or not isinstance(minimum, (int, float)):
+        raise ReportError(f"{path}: row {GAP_ROW} has no numeric min")
+    return float(minimum)
 
 
 def load_toml(path):
@@ -177,12 +190,12 @@ def group(samples, limits):
     return groups
 
 
-def strict_gap(corner, netlist, rows, expected):
+def strict_gap(corner, netlist, rows, expected, limit_mv):
     sets, bitcells = rows[CANARY_ROW], rows[BITCELL_ROW]
     if set(sets) != set(bitcells):
         raise ReportError(f"{corner} on the {netlist} netlist: {CANARY_ROW} has {len(sets)} samples and "
                           f"{BITCELL_ROW} {len(bitcells)}; they must come from the same runs")
-    return StrictGap(corner, netlist, min(sets.values()), max(bitcells.values()), len(sets), expected)
+    return StrictGap(corner, netlist, min(sets.values()), max(bitcells.values()), len(sets), expected, limit_mv)
 
 
 def strict_gaps(values, limits):
@@ -190,7 +203,7 @@ def strict_gaps(values, limits):
     groups = group(samples_of(values), limits)
     if not groups:
         raise ReportError(f"no samples of {CANARY_ROW} or {BITCELL_ROW}")
-    gaps = [strict_gap(corner, netlist, rows, limits.samples) for (corner, netlist), rows in groups.items()]
+    gaps = [strict_gap(corner, netlist, rows, limits.samples, limits.gap_mv) for (corner, netlist), rows in groups.items()]
     return sorted(gaps, key=lambda gap: (limits.corners.index(gap.corner), gap.netlist))
 
 
@@ -226,7 +239,7 @@ def markdown(gaps, limits, source, commit):
         "",
         "Each corner's lowest canary set DRV over its Monte Carlo samples, less the highest bitcell "
         f"DRV over the same samples, from the rows {figures}. The specification asks for at least "
-        f"{LIMIT_MV:g} mV. A corner is judged only when it has all {limits.samples} samples.",
+        f"{limits.gap_mv:g} mV. A corner is judged only when it has all {limits.samples} samples.",
         "",
     ]
     if missing:

@@ -15,8 +15,10 @@ def values_file(tmp_path, lines, name="values.csv"):
     return path
 
 
-def limits_file(tmp_path, samples=2, corners=CORNERS, rows=tuple(FIGURES)):
+def limits_file(tmp_path, samples=2, corners=CORNERS, rows=tuple(FIGURES), gap_min="30"):
     text = "".join(f'[[corner]]\nname = "{corner}"\n\n' for corner in CORNERS)
+    if gap_min is not None:
+        text += f'[[spec]]\nname = "drv_gap"\nfigure = "gap.drv_gap_mv"\nmin = {gap_min}\n\n'
     for name in rows:
         text += f'[[spec]]\nname = "{name}"\nfigure = "{FIGURES[name]}"\nunit = "mV"\n'
         text += f"samples = {samples}\n" if samples is not None else ""
@@ -211,6 +213,21 @@ def test_project_limits():
     assert limits.samples == 50
     assert len(limits.corners) == 15 and limits.corners[0] == "tt_27" and "fs_125" in limits.corners
     assert limits.figures == FIGURES
+    assert limits.gap_mv == 30.0
+
+
+@pytest.mark.parametrize("gap_min", [None, '"30"', "true"], ids=["no-row", "string", "boolean"])
+def test_limits_without_a_gap_limit(tmp_path, gap_min):
+    with pytest.raises(report.ReportError, match="drv_gap"):
+        report.read_limits(limits_file(tmp_path, gap_min=gap_min))
+
+
+def test_gap_limit_comes_from_the_limits_file(tmp_path):
+    limits = report.read_limits(limits_file(tmp_path, samples=1, gap_min="40"))
+    gaps = report.strict_gaps(report.read_values(values_file(tmp_path, sample("tt_27", 1, 200, 239.99))), limits)
+
+    assert gaps[0].status == "under the limit"
+    assert "at least 40 mV" in report.markdown(gaps, limits, "values.csv", "abc1234")
 
 
 def test_missing_limits_file(tmp_path):
