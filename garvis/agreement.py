@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, astuple, fields
 from pathlib import Path
 
-from . import benches, design, measure, runner
+from . import benches, design, measure, post, runner
 
 CORNERS = (("tt", 27), ("ss", -40), ("fs", 125))
 SEEDS = (None, 2, 8)
@@ -127,7 +127,7 @@ def _confirm(arguments):
 
 
 def _bracket(figure_mv, prefix, steps):
-    step_mv = (benches.SETTINGS[f"{prefix}_top_mv"] - benches.SETTINGS[f"{prefix}_bottom_mv"]) / 2 ** benches.SETTINGS[steps]
+    step_mv = post.resolution_mv(prefix, steps)
     return figure_mv + 2 * step_mv, figure_mv - 2 * step_mv
 
 

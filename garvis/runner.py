@@ -1,7 +1,5 @@
 """Renders a bench with the sizer's model header, runs it in its own folder and reads its figures."""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 from . import benches, design, post, spice
@@ -24,17 +22,6 @@ def netlist_paths(netlist, root="."):
     if missing:
         raise RunError(f"{', '.join(missing)} missing; 'make extracted' writes the extracted netlists")
     return paths
-
-
-def extract(config="signoff/bitcell.toml", root="."):
-    """The extracted netlists as sign-off simulates them, from Magic through signoff extract."""
-    if shutil.which("signoff") is None:
-        raise RunError("signoff is not on PATH, so the cells can't be extracted")
-    result = subprocess.run(["signoff", "extract", config, "garvis_bitcell", "garvis_canary"], cwd=root,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RunError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    return netlist_paths("extracted", root)
 
 
 def conditions(bench, process, temp, seed, netlist, variables):

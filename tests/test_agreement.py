@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from garvis import agreement, benches, design, runner
+from garvis import agreement, design, post, runner
 
 SIZING = design.load("design/sizing.toml")
 
@@ -115,7 +115,7 @@ def test_canary_sets_agree_across_netlists(canary_fs_125):
 
 def test_canary_set_agrees_with_the_second_method(tmp_path, canary_fs_125):
     figures = canary_fs_125["extracted"]
-    step_mv = (benches.SETTINGS["canary_top_mv"] - benches.SETTINGS["canary_bottom_mv"]) / 2 ** benches.SETTINGS["canary_steps"]
+    step_mv = post.resolution_mv("canary", "canary_steps")
     cells = agreement.set_cells(figures, 0)
     top = max(value for _, _, value in cells) + 2 * step_mv
     bottom = top - 4 * step_mv

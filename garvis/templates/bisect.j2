@@ -36,7 +36,8 @@ while step < {{ steps }}
   let sense = {{ cell.state }} * 2 - 1
   let higher = ($q_{{ cell.name }} + $qb_{{ cell.name }} + abs($q_{{ cell.name }} - $qb_{{ cell.name }})) / 2
   let share = sense * ($q_{{ cell.name }} - $qb_{{ cell.name }}) / higher
-  let early_share = sense * ($early_q_text_{{ cell.name }} - $early_qb_text_{{ cell.name }}) / (($early_q_text_{{ cell.name }} + $early_qb_text_{{ cell.name }} + abs($early_q_text_{{ cell.name }} - $early_qb_text_{{ cell.name }})) / 2)
+  let early_higher = ($early_q_text_{{ cell.name }} + $early_qb_text_{{ cell.name }} + abs($early_q_text_{{ cell.name }} - $early_qb_text_{{ cell.name }})) / 2
+  let early_share = sense * ($early_q_text_{{ cell.name }} - $early_qb_text_{{ cell.name }}) / early_higher
   let held = (share gt {{ retention_ratio }}) & (higher gt {{ retention_level_mv / 1000 }}) & (share ge {{ retention_keep }} * early_share)
   let record_mv = try_{{ cell.name }}
   echo "$&record_mv $&held $q_{{ cell.name }} $qb_{{ cell.name }} $early_q_text_{{ cell.name }} $early_qb_text_{{ cell.name }}" >> {{ cell.record }}

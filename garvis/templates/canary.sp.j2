@@ -1,6 +1,6 @@
 * garvis canary: DRV of each canary set at its VCTRL setting, without mismatch
 {{ header }}
-{% from "writer.j2" import writer with context %}
+{% from "macros.j2" import writer, canary with context %}
 * Without mismatch the three replicas of a set are identical, so one replica of a '0' and a '1'
 * cell stands for each set. Supplies and gate levels are Norton pairs through 1 ohm, as in gap.
 {% set cells = [] %}
@@ -12,15 +12,7 @@ rctrl{{ set_index }} vctrl{{ set_index }} 0 1
 {% set name = "k" ~ set_index ~ "c" ~ state %}
 {% set cells = cells.append({"name": name, "state": state, "record": "canary_" ~ set_index ~ "_" ~ state ~ ".txt",
     "top": canary_top_mv, "bottom": canary_bottom_mv}) or cells %}
-{% if state == 0 %}
-x{{ name }} s{{ name }} 0 0 vctrl{{ set_index }} s{{ name }} 0 s{{ name }} 0 garvis_canary
-{% else %}
-x{{ name }} 0 s{{ name }} 0 vctrl{{ set_index }} s{{ name }} 0 s{{ name }} 0 garvis_canary
-{% endif %}
-is{{ name }} 0 s{{ name }} {{ canary_top_mv / 1000 }}
-rs{{ name }} s{{ name }} 0 1
-{{ writer(name ~ "h", "writec", "s" ~ name, "x" ~ name ~ (".qb" if state == 0 else ".q")) }}
-{{ writer(name ~ "l", "writec", "x" ~ name ~ (".q" if state == 0 else ".qb"), "0") }}
+{{ canary(name, state, "vctrl" ~ set_index, canary_top_mv) }}
 {% endfor %}
 {% endfor %}
 vwritec writec 0 pwl(0 1 1n 1 {{ write_release }} 0)

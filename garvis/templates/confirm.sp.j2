@@ -1,6 +1,6 @@
 * garvis confirm: one cell's retention boundary searched alone in a narrow bracket with long settles
 {{ header }}
-{% from "writer.j2" import writer with context %}
+{% from "macros.j2" import writer, canary with context %}
 {% if layout == "gap" %}
 * the cells of bench gap, so that a seed draws the same mismatch; every cell but the searched one
 * stays unpowered
@@ -8,16 +8,8 @@
 {% else %}
 ictrl 0 vctrl {{ vctrl }}
 rctrl vctrl 0 1
-{% if state == 0 %}
-x{{ cell }} s{{ cell }} 0 0 vctrl s{{ cell }} 0 s{{ cell }} 0 garvis_canary
-{% else %}
-x{{ cell }} 0 s{{ cell }} 0 vctrl s{{ cell }} 0 s{{ cell }} 0 garvis_canary
-{% endif %}
-is{{ cell }} 0 s{{ cell }} {{ top / 1000 }}
-rs{{ cell }} s{{ cell }} 0 1
+{{ canary(cell, state, "vctrl", top) }}
 vwritec writec 0 pwl(0 1 1n 1 {{ write_release }} 0)
-{{ writer(cell ~ "h", "writec", "s" ~ cell, "x" ~ cell ~ (".qb" if state == 0 else ".q")) }}
-{{ writer(cell ~ "l", "writec", "x" ~ cell ~ (".q" if state == 0 else ".qb"), "0") }}
 {% endif %}
 {% set retention_reltol = confirm_reltol %}
 {% include "settle_options.j2" %}

@@ -1,6 +1,6 @@
 * garvis gap: bitcell DRV from both written states and the DRVs of one canary set at the lowest VCTRL
 {{ header }}
-{% from "writer.j2" import writer with context %}
+{% from "macros.j2" import writer, canary with context %}
 * one supply for each cell, so that every cell is bisected in the same transients. The sources are
 * Norton pairs through 1 ohm: with abstol at 1e-20 the branch currents of voltage sources never
 * converged in the first picoseconds of the transient

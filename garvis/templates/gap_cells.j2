@@ -6,13 +6,7 @@ xbit sbit sbit 0 sbit 0 sbit 0 garvis_bitcell
 isbit 0 sbit {{ gap_bitcell_top_mv / 1000 }}
 rsbit sbit 0 1
 {% for cell in canaries %}
-{% if cell.state == 0 %}
-x{{ cell.name }} s{{ cell.name }} 0 0 vctrl s{{ cell.name }} 0 s{{ cell.name }} 0 garvis_canary
-{% else %}
-x{{ cell.name }} 0 s{{ cell.name }} 0 vctrl s{{ cell.name }} 0 s{{ cell.name }} 0 garvis_canary
-{% endif %}
-is{{ cell.name }} 0 s{{ cell.name }} {{ gap_canary_top_mv / 1000 }}
-rs{{ cell.name }} s{{ cell.name }} 0 1
+{{ canary(cell.name, cell.state, "vctrl", gap_canary_top_mv) }}
 {% endfor %}
 
 * the switches write each cell during the initial operating point and open over 10 ns; an abrupt
@@ -24,7 +18,3 @@ vwrite0 write0 0 0
 {{ writer("bit1qb", "write1", "xbit.qb", "0") }}
 {{ writer("bit0q", "write0", "xbit.q", "0") }}
 {{ writer("bit0qb", "write0", "sbit", "xbit.qb") }}
-{% for cell in canaries %}
-{{ writer(cell.name ~ "h", "writec", "s" ~ cell.name, "x" ~ cell.name ~ (".qb" if cell.state == 0 else ".q")) }}
-{{ writer(cell.name ~ "l", "writec", "x" ~ cell.name ~ (".q" if cell.state == 0 else ".qb"), "0") }}
-{% endfor %}

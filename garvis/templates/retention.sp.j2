@@ -1,6 +1,6 @@
 * garvis retention: supply at which each written state of the bitcell is lost, by bisection
 {{ header }}
-{% from "writer.j2" import writer with context %}
+{% from "macros.j2" import writer, canary with context %}
 * the supply is a Norton pair through 1 ohm: with abstol at 1e-20 the branch current of a voltage
 * source never converged in the long transients
 xdut sdut sdut 0 sdut 0 sdut 0 garvis_bitcell
