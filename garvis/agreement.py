@@ -1,6 +1,7 @@
 """Agreement of the retention figures: each bench against a second method at the hardest corners."""
 
 import csv
+import hashlib
 import json
 import math
 import sys
@@ -98,23 +99,40 @@ def replica_figure(confirmed, bracket):
 
 # RUNS
 
-def _cached(folder, compute):
-    """Figures of a finished run are kept in its folder, so that a restarted matrix skips it."""
+def _cached(folder, deck, compute):
+    """Figures of a finished run are kept in its folder with a digest of its deck, so that a restarted
+    matrix skips the run while its deck is unchanged, and reruns it after any change of a template,
+    a setting, the sizing or a bracket."""
     path = Path(folder) / "figures.json"
+    digest = hashlib.sha256(deck.encode()).hexdigest()
     if path.is_file():
-        return json.loads(path.read_text())
+        try:
+            kept = json.loads(path.read_text())
+            keep = kept["deck"] == digest
+        except (ValueError, KeyError, TypeError) as error:
+            raise AgreementError(f"{path}: unreadable kept figures ({error}); delete the file to rerun") from error
+        if keep:
+            return kept["figures"]
     figures = compute()
-    path.write_text(json.dumps(figures))
+    path.write_text(json.dumps({"deck": digest, "figures": figures}))
     return figures
+
+
+def _with_netlists(deck, netlist, root):
+    """The deck and the text of the cell netlists that it includes, for the digest of a run."""
+    return deck + "".join(path.read_text() for path in runner.netlist_paths(netlist, root))
 
 
 def _bench(arguments):
     bench, folder, process, temp, seed, netlist, root = arguments
-    return _cached(folder, lambda: runner.simulate(bench, folder, process, temp, seed, netlist, root=root))
+    deck = _with_netlists(runner.deck(bench, process, temp, seed, netlist, root=root), netlist, root)
+    return _cached(folder, deck, lambda: runner.simulate(bench, folder, process, temp, seed, netlist, root=root))
 
 
 def _confirm(arguments):
     folder, process, temp, cell, state, top, bottom, seed, netlist, layout, vctrl, root = arguments
+    variables = runner.confirm_variables(cell, state, top, bottom, layout, vctrl)
+    deck = _with_netlists(runner.deck("confirm", process, temp, seed, netlist, root=root, **variables), netlist, root)
 
     def compute():
         try:
@@ -123,7 +141,7 @@ def _confirm(arguments):
         except measure.MeasureError as error:
             return {"mv": None, "error": str(error)}
 
-    return _cached(folder, compute)
+    return _cached(folder, deck, compute)
 
 
 def _bracket(figure_mv, prefix, steps):

@@ -39,6 +39,8 @@ SETTINGS = {
     "retention_level_mv": 20,
     "retention_trtol": 1,
     "retention_reltol": "1e-3",
+    # floor of the truncation error test in the settles of benches gap and canary: see settle_options.j2
+    "settle_abstol": "1e-24",
     "write_release": "11n",     # end of the ramp that opens the write switches
     "gap_bitcell_top_mv": 700,
     "gap_bitcell_bottom_mv": 50,

@@ -50,6 +50,14 @@ def simulate(bench, folder, process, temp, seed=None, netlist="schematic", sizin
     return post.POSTS[bench](folder)
 
 
+def confirm_variables(cell, state, top_mv, bottom_mv, layout="single", vctrl=None):
+    """The variables of bench confirm's deck for one cell and bracket."""
+    variables = dict(layout=layout, cell=cell, state=state, top=top_mv, bottom=bottom_mv)
+    if vctrl is not None:
+        variables["vctrl"] = vctrl
+    return variables
+
+
 def confirm(folder, process, temp, cell, state, top_mv, bottom_mv, seed=None, netlist="schematic", layout="single",
             vctrl=None, sizing=None, root=".", timeout=7200):
     """One cell's boundary by the second method, searched alone with long settles, in mV.
@@ -58,9 +66,7 @@ def confirm(folder, process, temp, cell, state, top_mv, bottom_mv, seed=None, ne
     cell lost at both ends voids the search.
     """
     folder = Path(folder)
-    variables = dict(layout=layout, cell=cell, state=state, top=top_mv, bottom=bottom_mv)
-    if vctrl is not None:
-        variables["vctrl"] = vctrl
+    variables = confirm_variables(cell, state, top_mv, bottom_mv, layout, vctrl)
     text = deck("confirm", process, temp, seed, netlist, sizing, root=root, **variables)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "conditions.toml").write_text(conditions("confirm", process, temp, seed, netlist, variables))

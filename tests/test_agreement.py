@@ -126,3 +126,28 @@ def test_canary_set_agrees_with_the_second_method(tmp_path, canary_fs_125):
     second, _ = agreement.replica_figure(confirmed, (top, bottom))
 
     assert abs(second - figures["drv_0_mv"]) <= agreement.CANARY_MV, (figures["drv_0_mv"], confirmed)
+
+
+def test_kept_figures_are_reused_only_for_the_same_deck(tmp_path):
+    runs = []
+
+    def compute():
+        runs.append(1)
+        return {"drv_mv": 100.0 + len(runs)}
+
+    assert agreement._cached(tmp_path, "deck one", compute) == {"drv_mv": 101.0}
+    assert agreement._cached(tmp_path, "deck one", compute) == {"drv_mv": 101.0}
+    assert len(runs) == 1
+    # any change of the deck, such as a settle option or a bracket, reruns the case
+    assert agreement._cached(tmp_path, "deck two", compute) == {"drv_mv": 102.0}
+    assert len(runs) == 2
+
+
+def test_garbled_kept_figures_fail(tmp_path):
+    (tmp_path / "figures.json").write_text('{"drv_mv": 10')
+    with pytest.raises(agreement.AgreementError, match="unreadable"):
+        agreement._cached(tmp_path, "deck", lambda: {"drv_mv": 1.0})
+    # a file from before the digest was kept holds figures alone, and is not taken as current
+    (tmp_path / "figures.json").write_text('{"drv_mv": 10.0}')
+    with pytest.raises(agreement.AgreementError, match="unreadable"):
+        agreement._cached(tmp_path, "deck", lambda: {"drv_mv": 1.0})

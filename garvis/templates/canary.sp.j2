@@ -16,6 +16,7 @@ rctrl{{ set_index }} vctrl{{ set_index }} 0 1
 {% endfor %}
 {% endfor %}
 vwritec writec 0 pwl(0 1 1n 1 {{ write_release }} 0)
+{% set settle_fast = true %}
 {% include "settle_options.j2" %}
 
 .control

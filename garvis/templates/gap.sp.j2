@@ -5,6 +5,7 @@
 * Norton pairs through 1 ohm: with abstol at 1e-20 the branch currents of voltage sources never
 * converged in the first picoseconds of the transient
 {% include "gap_cells.j2" %}
+{% set settle_fast = true %}
 {% include "settle_options.j2" %}
 
 .control
@@ -14,6 +15,11 @@
 {% if pass_state == 0 %}
 alter @vwrite1[pwl] = [ 0 0 1n 0 ]
 alter @vwrite0[pwl] = [ 0 1 1n 1 {{ write_release }} 0 ]
+* the canaries were searched in the first pass: they wait at the top of their bracket, where they
+* hold their state and settle at once, rather than at their last try beside their fold
+{% for cell in canaries %}
+alter is{{ cell.name }} dc = {{ gap_canary_top_mv / 1000 }}
+{% endfor %}
 {% endif %}
 {% set searched = [] %}
 {% for cell in cells if pass_state == 1 or cell.name == "bit" %}
