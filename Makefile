@@ -5,9 +5,7 @@ CELLS = garvis_bitcell garvis_canary garvis_tap
 # post scripts call python3, which must be the one with the package installed
 SIGNOFF = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-GAP_CORNERS = tt_27 ss_m40 fs_125
-
-.PHONY: all netlists layouts benches extracted lock signoff test gap-study agreement clean
+.PHONY: all netlists layouts benches extracted lock signoff test gap-report agreement clean
 all: netlists layouts benches
 
 $(PYTHON): pyproject.toml
@@ -44,15 +42,12 @@ lock:
 signoff: all
 	$(SIGNOFF) run signoff/bitcell.toml
 
-# the gap bench is kept out of signoff/bitcell.toml for CI time; this runs it at a few corners
-gap-study: all
-	printf 'include = "signoff/bitcell.toml"\nname = "gap_study"\n\n[[bench]]\nname = "gap"\ndeck = "build/benches/gap.sp"\npost = "python3 -m garvis.post gap"\n' > build/gap_study.toml
-	for corner in $(GAP_CORNERS); do \
-	  $(SIGNOFF) sim build/gap_study.toml gap --corner $$corner > build/gap_study_$$corner.log 2>&1 || exit 1; \
-	  cp build/signoff/gap_study.sim.gap/spec/values.csv build/gap_study_$$corner.csv; \
-	done
-	$(PYTHON) -m garvis report --values $(GAP_CORNERS:%=build/gap_study_%.csv) \
-	  --limits signoff/bitcell.limits.toml --out runs/bitcell_gap.md
+# the strict gap from the values of the last sign-off run; RUN names that run in the report
+GAP_REPORT ?= build/bitcell_gap.md
+RUN ?= `make signoff`
+gap-report:
+	$(PYTHON) -m garvis report --values build/signoff/bitcell/spec/values.csv \
+	  --limits signoff/bitcell.limits.toml --out $(GAP_REPORT) --run "$(RUN)"
 
 test: extracted benches
 	$(PYTHON) -m pytest -q

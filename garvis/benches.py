@@ -39,14 +39,18 @@ SETTINGS = {
     "retention_level_mv": 20,
     "retention_trtol": 1,
     "retention_reltol": "1e-3",
-    # floor of the truncation error test in the settles of benches gap and canary: see settle_options.j2
+    # floor of the truncation error test and Newton's voltage tolerance in the settles of benches gap
+    # and canary: see settle_options.j2
     "settle_abstol": "1e-24",
+    "settle_vntol": "1e-4",
     "write_release": "11n",     # end of the ramp that opens the write switches
     "gap_bitcell_top_mv": 700,
     "gap_bitcell_bottom_mv": 50,
     "gap_canary_top_mv": 1000,
-    "gap_canary_bottom_mv": 50,
-    "gap_steps": 9,         # 950 mV / 2**9 = 1.9 mV at worst
+    # at 20 mV every cell is lost by the held-state rule's level, so a canary search always brackets,
+    # even for a cell that has no fold, such as one without its header
+    "gap_canary_bottom_mv": 20,
+    "gap_steps": 9,         # 980 mV / 2**9 = 1.9 mV at worst
     "replicas": 3,
     # second method: one cell alone, a bracket of two bench steps either side of the figure, ten
     # times the settle and a tenth of the default reltol

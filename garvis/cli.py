@@ -18,7 +18,18 @@ def main(argv=None):
     report.add_argument("--values", nargs="+", default=["build/signoff/bitcell/spec/values.csv"])
     report.add_argument("--limits", default="signoff/bitcell.limits.toml")
     report.add_argument("--out", default="runs/bitcell_gap.md")
+    report.add_argument("--run", default="`garvis report`", help="the run whose values these are, for the report")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "report":
+        # the report reads sign-off's values and the limits, not the sizing file
+        from . import report as characterisation
+        try:
+            gaps = characterisation.write(arguments.values, arguments.limits, arguments.out, arguments.run)
+        except characterisation.ReportError as error:
+            print(f"garvis: {error}", file=sys.stderr)
+            return 1
+        return _report_status(gaps)
 
     try:
         sizing = design.load(arguments.sizing)
@@ -32,20 +43,17 @@ def main(argv=None):
     elif arguments.command == "benches":
         for path in benches.write_all(sizing):
             print(path)
-    elif arguments.command == "report":
-        from . import report as characterisation
-        try:
-            gaps = characterisation.write(arguments.values, arguments.limits, arguments.out)
-        except characterisation.ReportError as error:
-            print(f"garvis: {error}", file=sys.stderr)
-            return 1
-        for gap in gaps:
-            print(f"{gap.corner} {gap.netlist} strict_gap_mv = {gap.gap_mv:.2f} "
-                  f"({gap.samples} of {gap.expected} samples)")
     elif arguments.command == "layouts":
         from . import layout
         for path in layout.write_all(sizing, arguments.out):
             print(path)
+    return 0
+
+
+def _report_status(gaps):
+    for gap in gaps:
+        print(f"{gap.corner} {gap.netlist} strict_gap_mv = {gap.gap_mv:.2f} "
+              f"({gap.samples} of {gap.expected} samples)")
     return 0
 
 

@@ -254,8 +254,9 @@ def gap_records(folder, bitcell, canaries):
 
 
 def test_gap_post_votes_the_set(signoff, capsys):
-    # replicas (c0, c1): (600, 540), (None, 560), (500, 520), so the second highest replica is 560
-    gap_records(signoff, (300.0, None), (600.0, 540.0, None, 560.0, 500.0, 520.0))
+    # replicas (c0, c1): (600, 540), (30, 560), (500, 520), so the second highest replica is 560; a
+    # canary with no fold is lost only near the bottom, where the 20 mV level of the rule sets it
+    gap_records(signoff, (300.0, None), (600.0, 540.0, 30.0, 560.0, 500.0, 520.0))
 
     assert post.main(["gap"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -265,18 +266,27 @@ def test_gap_post_votes_the_set(signoff, capsys):
 
 
 def test_gap_post_with_a_missing_cell(signoff, capsys):
-    gap_records(signoff, (300.0, None), (600.0, 540.0, None, 560.0, 500.0, 520.0))
+    gap_records(signoff, (300.0, None), (600.0, 540.0, 30.0, 560.0, 500.0, 520.0))
     (signoff / "gap_c1r2.txt").unlink()
 
     assert post.main(["gap"]) == 1
     assert capsys.readouterr().out == ""
 
 
-def test_gap_post_when_the_set_never_fails(signoff, capsys):
+def test_gap_post_refuses_a_canary_held_at_the_bottom(signoff, capsys):
+    # the canary searches end at 20 mV, where no cell can be held: its higher node is not above the
+    # rule's 20 mV level, so records that read held there contradict the rule and void the run
+    assert benches.SETTINGS["gap_canary_bottom_mv"] <= benches.SETTINGS["retention_level_mv"]
     gap_records(signoff, (300.0, None), (600.0, None, None, None, None, None))
 
     assert post.main(["gap"]) == 1
-    assert capsys.readouterr().out == ""
+    captured = capsys.readouterr()
+    assert captured.out == "" and "the rule gives lost" in captured.err
+
+
+def test_gap_set_that_never_fails_voids_the_run():
+    with pytest.raises(measure.MeasureError, match="never fails"):
+        measure.set_drv([600.0, None, None])
 
 
 def canary_records(folder, thresholds):

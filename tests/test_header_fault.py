@@ -10,7 +10,8 @@ PATCH = ROOT / "tests" / "faults" / "header_dropped.patch"
 
 def test_header_dropped_gives_a_measured_gap_under_the_row(tmp_path):
     # The fault must be caught by a figure, not by a void run: without its header the canary is a
-    # bitcell with biased bitlines, and its searches reach down to 50 mV, so the gap is measured.
+    # bitcell with biased bitlines, and its searches reach down to 20 mV, where every cell is lost, so
+    # the gap is measured.
     if shutil.which("patch") is None:
         raise AssertionError("patch is not on PATH")
     for folder in ("garvis", "design"):

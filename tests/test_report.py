@@ -297,3 +297,17 @@ def test_report_command_without_limits(tmp_path, capsys):
     assert status == 1
     assert "limits file not found" in capsys.readouterr().err
     assert not (tmp_path / "gap.md").exists()
+
+
+def test_report_command_needs_no_sizing_file(tmp_path, monkeypatch, capsys):
+    # the report reads sign-off's values and the limits only; it names the run it was given
+    monkeypatch.setattr(report, "commit_of", lambda: "abc1234")
+    monkeypatch.chdir(tmp_path)
+    values = values_file(tmp_path, two_dies("as given"))
+    out = tmp_path / "gap.md"
+
+    status = cli.main(["--sizing", str(tmp_path / "no_sizing.toml"), "report", "--values", str(values),
+                       "--limits", str(limits_file(tmp_path)), "--out", str(out), "--run", "the CI run"])
+
+    assert status == 0
+    assert "the values of the CI run at commit abc1234" in out.read_text()
