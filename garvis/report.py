@@ -3,6 +3,7 @@
 import csv
 import math
 import re
+import statistics
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -12,6 +13,8 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 CANARY_ROW = "canary_drv"
 BITCELL_ROW = "bitcell_drv_corners"
 GAP_ROW = "drv_gap"
+GAP_3SIGMA_ROW = "drv_gap_3sigma"
+USED_ROWS = (CANARY_ROW, BITCELL_ROW, GAP_ROW, GAP_3SIGMA_ROW)
 WHERE = re.compile(r"(?P<corner>[a-z]{2}_m?\d+)(?: sample (?P<sample>\d+)|(?P<statistic>, \S+ of \d+ samples))?")
 
 
@@ -51,6 +54,8 @@ class StrictGap:
     samples: int
     expected: int
     limit_mv: float
+    worst_sample_mv: float = math.nan   # the least gap of one sample, its set less its own bitcell
+    mean_3sigma_mv: float = math.nan    # the mean of those gaps less three sample standard deviations
 
     @property
     def gap_mv(self):
@@ -80,7 +85,14 @@ def read_values(path):
         raise ReportError(f"{path}: not a readable CSV file ({error})") from None
     if not rows or rows[0] != HEADER:
         raise ReportError(f"{path}: the first line must be {','.join(HEADER)}")
-    return [read_value(fields, f"{path}:{number}") for number, fields in enumerate(rows[1:], 2)]
+    values = []
+    for number, fields in enumerate(rows[1:], 2):
+        if len(fields) != len(HEADER):
+            raise ReportError(f"{path}:{number}: expected {len(HEADER)} fields, got {len(fields)}")
+        # the other rows, such as an area measured on a bounding box, have places of their own
+        if fields[0] in USED_ROWS:
+            values.append(read_value(fields, f"{path}:{number}"))
+    return values
 
 
 def read_value(fields, source):
@@ -195,7 +207,10 @@ def strict_gap(corner, netlist, rows, expected, limit_mv):
     if set(sets) != set(bitcells):
         raise ReportError(f"{corner} on the {netlist} netlist: {CANARY_ROW} has {len(sets)} samples and "
                           f"{BITCELL_ROW} {len(bitcells)}; they must come from the same runs")
-    return StrictGap(corner, netlist, min(sets.values()), max(bitcells.values()), len(sets), expected, limit_mv)
+    paired = [sets[sample] - bitcells[sample] for sample in sorted(sets)]
+    spread = statistics.stdev(paired) if len(paired) > 1 else math.nan
+    return StrictGap(corner, netlist, min(sets.values()), max(bitcells.values()), len(sets), expected, limit_mv,
+                     min(paired), statistics.mean(paired) - 3 * spread)
 
 
 def strict_gaps(values, limits):
@@ -204,7 +219,31 @@ def strict_gaps(values, limits):
     if not groups:
         raise ReportError(f"no samples of {CANARY_ROW} or {BITCELL_ROW}")
     gaps = [strict_gap(corner, netlist, rows, limits.samples, limits.gap_mv) for (corner, netlist), rows in groups.items()]
+    check_against_signoff(gaps, values)
     return sorted(gaps, key=lambda gap: (limits.corners.index(gap.corner), gap.netlist))
+
+
+# sign-off prints each value to about five figures, so a difference of two printed values may be off
+# by 0.01 mV; a population sigma in place of the sample sigma moves the 3 sigma figure by about 1 mV
+CHECK_TOLERANCE_MV = 0.05
+
+
+def check_against_signoff(gaps, values, tolerance_mv=CHECK_TOLERANCE_MV):
+    """The paired figures worked out here must equal sign-off's own for the rows drv_gap (the least
+    sample) and drv_gap_3sigma (the lower of its two statistics) wherever the values file has them."""
+    own = {}
+    for value in values:
+        if value.row == GAP_ROW and value.sample > 0:
+            own.setdefault(("worst", value.corner, value.netlist), []).append(value.value)
+        elif value.row == GAP_3SIGMA_ROW and value.sample < 0:
+            own.setdefault(("3sigma", value.corner, value.netlist), []).append(value.value)
+    for gap in gaps:
+        for kind, mine in (("worst", gap.worst_sample_mv), ("3sigma", gap.mean_3sigma_mv)):
+            theirs = own.get((kind, gap.corner, gap.netlist))
+            if theirs and abs(min(theirs) - mine) > tolerance_mv:
+                row = GAP_ROW if kind == "worst" else GAP_3SIGMA_ROW
+                raise ReportError(f"{gap.corner} on the {gap.netlist} netlist: the paired samples give "
+                                  f"{mine:.2f} mV where sign-off's row {row} gives {min(theirs):.2f} mV")
 
 
 def not_run(gaps, limits):
@@ -216,15 +255,17 @@ def not_run(gaps, limits):
 
 def table(gaps, limits):
     lines = [
-        "| Corner | Netlist | Samples | Lowest set DRV (mV) | Highest bitcell DRV (mV) | Strict gap (mV) | |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Netlist | Samples | Lowest set DRV (mV) | Highest bitcell DRV (mV) | Strict gap (mV) | | "
+        "Worst sample gap (mV) | Mean less 3 sigma (mV) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in limits.corners:
         found = [gap for gap in gaps if gap.corner == corner]
         lines += [f"| {gap.corner} | {gap.netlist} | {gap.samples} of {gap.expected} | {gap.lowest_set_mv:.2f} | "
-                  f"{gap.highest_bitcell_mv:.2f} | {gap.gap_mv:.2f} | {gap.status} |" for gap in found]
+                  f"{gap.highest_bitcell_mv:.2f} | {gap.gap_mv:.2f} | {gap.status} | {gap.worst_sample_mv:.2f} | "
+                  f"{gap.mean_3sigma_mv:.2f} |" for gap in found]
         if not found:
-            lines.append(f"| {corner} | | 0 of {limits.samples} | | | | not run |")
+            lines.append(f"| {corner} | | 0 of {limits.samples} | | | | not run | | |")
     return lines
 
 
@@ -239,7 +280,10 @@ def markdown(gaps, limits, source, commit, run="`garvis report`"):
         "",
         "Each corner's lowest canary set DRV over its Monte Carlo samples, less the highest bitcell "
         f"DRV over the same samples, from the rows {figures}. The specification asks for at least "
-        f"{limits.gap_mv:g} mV. A corner is judged only when it has all {limits.samples} samples.",
+        f"{limits.gap_mv:g} mV. A corner is judged only when it has all {limits.samples} samples. "
+        "The last two columns pair each sample's set with its own bitcell, as the rows drv_gap and "
+        "drv_gap_3sigma do: the least of those gaps, and their mean less three sample standard "
+        "deviations.",
         "",
     ]
     if missing:

@@ -58,6 +58,36 @@ def test_strict_gap_of_the_two_dies(tmp_path, limits, order):
     assert [(gap.corner, gap.gap_mv, gap.samples) for gap in gaps] == [("tt_27", -40.0, 2)]
 
 
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_paired_gaps_of_the_two_dies(tmp_path, limits, order):
+    # sample gaps 340 - 290 = 50 and 250 - 180 = 70 mV: the least is 50, and the mean less three
+    # sample standard deviations is 60 - 3 * 14.142 = 17.574 mV, worked out by hand
+    [gap] = gaps_of(tmp_path, two_dies(order), limits)
+
+    assert gap.worst_sample_mv == pytest.approx(50.0)
+    assert gap.mean_3sigma_mv == pytest.approx(17.574, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_paired_gaps_agree_with_the_signoff_rows(tmp_path, limits, order):
+    lines = two_dies(order) + ["drv_gap,tt_27 sample 1,50,mV,layout", "drv_gap,tt_27 sample 2,70,mV,layout",
+                               'drv_gap_3sigma,"tt_27, 3sigma of 2 samples",17.574,mV,layout',
+                               'drv_gap_3sigma,"tt_27, 3sigma of 2 samples",102.426,mV,layout']
+    [gap] = gaps_of(tmp_path, lines, limits)
+
+    assert gap.worst_sample_mv == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("row, value, message", [("drv_gap,tt_27 sample 2", "49.9", "drv_gap gives 49.90"),
+                                                 ('drv_gap_3sigma,"tt_27, 3sigma of 2 samples"', "17.63",
+                                                  "drv_gap_3sigma gives 17.63")])
+def test_paired_gaps_that_disagree_with_the_signoff_rows(tmp_path, limits, row, value, message):
+    # cases just past the tolerance of 0.05 mV: a swapped pairing or a population sigma would show so
+    lines = two_dies("as given") + [f"{row},{value},mV,layout"]
+    with pytest.raises(report.ReportError, match=message):
+        gaps_of(tmp_path, lines, limits)
+
+
 def test_nominal_runs_and_statistics_are_left_out(tmp_path, limits):
     lines = two_dies("as given") + ["canary_drv,tt_27,100,mV,layout",
                                     "bitcell_drv_corners,tt_27,400,mV,layout",
