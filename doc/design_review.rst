@@ -243,8 +243,9 @@ Third review and the retention cases
 
 Findings 10 and 11 of the plan's third review, and the six failing cases of
 the issue on retention figures, were reproduced on commit de55bb6 and are
-covered as below. Findings 9, 12 and 13 belong to the issues on the gap rows in
-sign-off, the canary configuration and the size search.
+covered as below. Finding 9, and the sign-off half of finding 11, are covered
+in the next section, with the gap rows in sign-off. Findings 12 and 13 belong
+to the issues on the canary configuration and the size search.
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +271,7 @@ sign-off, the canary configuration and the size search.
      - ``test_header_dropped_gives_a_measured_gap_under_the_row`` applies the
        patch to a copy and measures a gap of -0.39 mV at tt_27 on the
        schematic (0.98 mV at fs_125 and 0 mV at ss_m40 in the same study).
-       The ``[[fault]]`` entry waits for bench ``gap`` in sign-off
-       (``garvis:faults:header_dropped``).
+       The ``[[fault]]`` entry in sign-off is in the next section.
    * - R1
      - Canary set 0 at fs_125 read 523.34 mV extracted against 735.84 mV on
        the schematic, because a lost cell's split of a few millivolts sat

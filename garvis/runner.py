@@ -1,5 +1,6 @@
 """Renders a bench with the sizer's model header, runs it in its own folder and reads its figures."""
 
+import shutil
 from pathlib import Path
 
 from . import benches, design, post, spice
@@ -39,12 +40,21 @@ def deck(bench, process, temp, seed=None, netlist="schematic", sizing=None, opti
     return benches.render(bench, sizing, header=header, **variables)
 
 
+def fresh(folder):
+    """An empty run folder: the decks append their search records, so a record left by an earlier run
+    in the same folder would join the new search."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def simulate(bench, folder, process, temp, seed=None, netlist="schematic", sizing=None, options=spice.OPTIONS,
              root=".", timeout=7200):
     """Figures of a sign-off bench, read by its own post script; the folder keeps the run's conditions."""
-    folder = Path(folder)
     text = deck(bench, process, temp, seed, netlist, sizing, options, root)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = fresh(folder)
     (folder / "conditions.toml").write_text(conditions(bench, process, temp, seed, netlist, {}))
     spice.run(text, folder, timeout=timeout)
     return post.POSTS[bench](folder)
@@ -68,7 +78,7 @@ def confirm(folder, process, temp, cell, state, top_mv, bottom_mv, seed=None, ne
     folder = Path(folder)
     variables = confirm_variables(cell, state, top_mv, bottom_mv, layout, vctrl)
     text = deck("confirm", process, temp, seed, netlist, sizing, root=root, **variables)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = fresh(folder)
     (folder / "conditions.toml").write_text(conditions("confirm", process, temp, seed, netlist, variables))
     spice.run(text, folder, timeout=timeout)
     resolution_mv = (top_mv - bottom_mv) / 2 ** benches.SETTINGS["confirm_steps"]

@@ -151,3 +151,14 @@ def test_garbled_kept_figures_fail(tmp_path):
     (tmp_path / "figures.json").write_text('{"drv_mv": 10.0}')
     with pytest.raises(agreement.AgreementError, match="unreadable"):
         agreement._cached(tmp_path, "deck", lambda: {"drv_mv": 1.0})
+
+
+def test_a_rerun_starts_from_an_empty_folder(tmp_path):
+    # the decks append their search records, so a killed run's records must not join the next search
+    folder = tmp_path / "gap_ss_m40_2_extracted"
+    folder.mkdir()
+    (folder / "gap_c0r1.txt").write_text("525 1 0 0.16 0 0.16\n")
+
+    assert runner.fresh(folder) == folder
+    assert folder.is_dir() and not any(folder.iterdir())
+    assert runner.fresh(tmp_path / "new" / "run").is_dir()

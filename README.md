@@ -57,7 +57,11 @@ compares the copies.
 
 The retention benches settle each cell for 1e4 s from its written state and call it held when its
 split has the written sign and exceeds 10% of the higher storage node, that share has not fallen
-below half of what it was at 1e3 s, and the higher node exceeds 20 mV. `retention` and `confirm` are second methods and run in the tests and in
-`make agreement` only. `gap` is not in the sign-off configuration yet (see `signoff/pending`).
+below half of what it was at 1e3 s, and the higher node exceeds 20 mV. `gap` and `canary` are in
+the sign-off configuration and settle with a lower floor of ngspice's truncation test, a 0.1 mV
+voltage tolerance and device bypass (`garvis/templates/settle_options.j2`); `retention` and
+`confirm` keep the former settings, are second methods and run in the tests and in
+`make agreement` only. `make gap-report` writes the strict gap of each corner from the last
+sign-off run's values.
 The canary is extracted with capacitance only and the bitcell with resistance too; `runs/extraction_rc.md` compares
 the DC figures with and without resistance.
