@@ -33,14 +33,12 @@ in ``signoff/pending``.
        sample and on the mean less 3 sigma, both at least 30 mV. The
        characterisation report computes the strict gap.
      - The gap bench (template ``gap.sp.j2``) prints both figures on
-       ``garvis_canary`` and ``garvis_bitcell`` as extracted, and
-       ``garvis report`` computes the strict gap, tested by
-       ``test_strict_gap_of_the_two_dies`` in both orders (-40 mV). open: at
-       about 12 s a run at 27 C and 20 to 50 s at ss_m40 the 750 runs of the
-       two rows don't fit CI, so the bench stays out of the configuration and
-       its figures at three corners are in ``runs/bitcell_gap.md``
-       (``bitcell:spec:drv_gap``, ``bitcell:spec:drv_gap_3sigma``,
-       ``garvis:study:strict_gap``).
+       ``garvis_canary`` and ``garvis_bitcell`` as extracted, and both rows
+       are judged in every sign-off run at 15 corners. ``garvis report``
+       computes the strict gap from the run's values into
+       ``runs/bitcell_gap.md``, tested by ``test_strict_gap_of_the_two_dies``
+       in both orders (-40 mV). open: the strict gap at ss_125 is under
+       30 mV (``garvis:study:strict_gap``).
    * - 2
      - With the default ``gmin`` of 1e-12 S a cell at ss_m40 did not hold at
        any supply, and its search returned the top of the bracket.
@@ -62,10 +60,10 @@ in ``signoff/pending``.
        operating points, the pattern test at four corners with "c"
        parasitics, and no in-array DC rows.
      - ``runs/ci_times.md`` records each CI step's measured time on a clean
-       clone and its projection on 2 cores. open: bench ``gap`` and the
-       header fault, whose 1500 runs would take hours with the present
-       held-state test (``garvis:ci:gap_budget``), and the arrays
-       (``array:spec:pattern``).
+       clone and its projection on 2 cores, bench ``gap`` and the header
+       fault's 1500 runs included. open: one ``gap`` run averages more than
+       the budget's 2 s (``garvis:ci:gap_budget``), and the arrays are not
+       built (``array:spec:pattern``).
    * - 4
      - A ``.nodeset`` operating point read ``Q`` = ``QB`` = 144 mV at 160 mV
        on a balanced cell at tt_27 and put its DRV 20 mV high.
@@ -119,11 +117,11 @@ in ``signoff/pending``.
      - medium
      - The canary core is the bitcell core, from the same generator with the
        same sizes, and the header carries the whole gap.
-     - The fault's patch, ``tests/faults/header_dropped.patch``, was tried on
-       the schematic. With it the lowest set never fails above 200 mV at
-       tt_27 and ss_m40, so the run gives no figure, and the gap is -2.25 mV at
-       fs_125. open: its ``[[fault]]`` entry waits for bench ``gap`` in the
-       configuration (``garvis:faults:header_dropped``).
+     - The ``[[fault]]`` ``header_dropped`` applies
+       ``tests/faults/header_dropped.patch`` to a copy and fails
+       ``spec:drv_gap`` in every sign-off run with measured gaps (case 11 of
+       the third review, below). Before the canary searches reached down to
+       20 mV, the patch left runs with no figure.
    * - 8
      - A cell 2 mV under its DC DRV took 5.6 ms to flip at ss_m40. A
        controller stepping 10 mV every 100 us passes the set by about 180 mV.
@@ -390,3 +388,109 @@ stand for a detector that must tell the stored value from a split of 10% of the
 cell's own supply and from a supply of 20 mV, and the canary bank's detector
 (release 0.3) must be held to them. This is open as
 ``garvis:study:canary_threshold``.
+
+The gap rows in sign-off
+------------------------
+
+Bench ``gap`` is in ``signoff/bitcell.toml``, so the rows ``drv_gap``,
+``drv_gap_3sigma``, ``canary_drv`` and ``bitcell_drv_corners`` are measured in
+every sign-off run on the extracted cells, at 50 samples and 15 corners, and the
+header-dropped fault is a ``[[fault]]``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 9
+     - The CI budget gave the ``canary`` bench 2 minutes, while its ss_m40
+       run alone took about 17 minutes, and the agreement tests at ss_m40
+       would add about 25. The schematic ``gap`` run took 3.0 s at tt_27
+       against the plan's 2 s, and ``signoff`` sets parasitics per cell, so
+       extraction can't be changed for one bench.
+     - The settles of benches ``gap`` and ``canary`` take far fewer steps
+       (below). The extraction is unchanged: the bitcell keeps "rc" and the
+       canary "c". CI runs one ngspice case of each comparison and
+       ``make agreement`` the whole matrix.
+     - ``runs/ci_times.md``, with a line each for the ``canary`` bench, the
+       agreement tests and the fault, projected on 2 cores. The plan's 2 s
+       a ``gap`` run is not met, and stays open as ``garvis:ci:gap_budget``
+       with the measured average and the attempts below.
+   * - 11
+     - A fault that voids its runs is no catch, and the canary searches of
+       bench ``gap`` ended at 50 mV. With the header dropped, a canary whose
+       mismatch favours its written value has no fold, and at ss_m40 4 of
+       the fault's 750 runs gave no figure, because two replicas of a set
+       held down to 50 mV.
+     - The canary searches of bench ``gap`` end at 20 mV, where the
+       held-state rule loses every cell: its higher node can't exceed the
+       rule's 20 mV level. A canary without a fold then takes the figure
+       that the rule's thresholds give, and every run of the fault gives a
+       gap.
+     - The ``[[fault]]`` ``header_dropped`` with
+       ``tests/faults/header_dropped.patch`` must fail ``spec:drv_gap``.
+       ``signoff`` names the items of a row by the row alone, so the fault
+       runs the whole row, all 15 corners at 50 samples. Its report in the
+       sign-off run of commit eb5e77b: 750 values from -171.28 to 91.2 mV,
+       600 of them under 30 mV, none void. ``test_gap_post_refuses_a_canary_held_at_the_bottom``
+       holds the bracket's bottom at or under the rule's level.
+
+Settles of the sign-off benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A settle of 1e4 s took about 1000 steps whatever its cells did. ngspice's
+truncation error test divides by the larger of abstol and the estimated
+error, so once a cell has settled the step stops growing at
+(trtol x reltol x chgtol / abstol)^(1/3), which is 10 s with abstol at 1e-20.
+The steps of a settled tt_27 transient were all exactly 10.0 s, 1011 of them.
+Benches ``gap`` and ``canary`` now settle with three changes
+(``garvis/templates/settle_options.j2``):
+
+* abstol at 1e-24 raises that bound to 215 s. The same transient took 63
+  steps. abstol is also Newton's current tolerance, and 1e-24 is still below
+  the 1e-20 that finding 2 asks for.
+* Newton's absolute voltage tolerance, vntol, at 0.1 mV rather than 1 uV.
+  That is reltol's share of a 100 mV node and a nineteenth of the search
+  step. At ss_m40 a canary below its fold collapses, with ``VVDD`` near
+  14 mV and both storage nodes near 8 mV, where Newton chased microvolt
+  jitter and the steps cycled between 13 and 53 s with rejections to the end
+  of the settle: one such transient took 432 steps with 104 rejected, and
+  64 steps with 1 rejected at 0.1 mV.
+* Device bypass, so that ngspice skips a device whose voltages have not
+  moved.
+
+Bench ``gap`` also parks the canaries at the top of their bracket while it
+searches the bitcell's second state, where before they waited at their last
+try beside their fold.
+
+Benches ``retention`` and ``confirm`` keep abstol at 1e-20, vntol at 1 uV and
+no bypass, so ``runs/agreement.md`` compares the fast settles against the
+former ones and against the SNM zero of bench ``drv``.
+
+Three attempts to reach the plan's 2 s a run are recorded here; none did:
+
+1. DC continuation. Each cell's supply was swept down from the top by
+   ``dc`` with the written state as a nodeset, coarse and then fine. At
+   tt_27 it gave 197.5 and 592.5 mV for the bitcell and the lowest set (the
+   transient bench: 197.90 and 592.72 mV) in 3 to 4.5 s. A cell that flips
+   makes Newton fail, and the restart sends every other cell of the deck
+   back to its nodeset or to its symmetric point, so each cell needed a
+   sweep of its own. At -40 C Newton failed at tighter tolerances, and at
+   reltol 1e-3 a nominal canary at ss_m40 gave a false loss at 584 mV and
+   held and lost points in turn below 514 mV, against 505.5 mV from the
+   transient bench; the six identical canaries of the deck read 507 to
+   547 mV.
+2. Backward Euler (maxord 1) with the lower abstol: 1.0 to 1.9 s at 13
+   corners, but 6.7 s at fs_m40 and 61 s at ss_m40, before the vntol
+   change.
+3. A looser vntol, 0.3 mV: 2.72 s against 2.90 s a run in the same loaded
+   comparison of 45 runs, but it moved a cell's figure by one or two search
+   steps in 10 of the 45 runs (at most 3.83 mV), so it was not taken. A
+   larger chgtol moved the lowest set at tt_m40 and sf_m40 by one step and
+   was slower at ss_m40.
+
+The time of one run at each corner, and the projection of CI on 2 cores, are
+in ``runs/ci_times.md``.

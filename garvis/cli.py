@@ -29,7 +29,10 @@ def main(argv=None):
         except characterisation.ReportError as error:
             print(f"garvis: {error}", file=sys.stderr)
             return 1
-        return _report_status(gaps)
+        for gap in gaps:
+            print(f"{gap.corner} {gap.netlist} strict_gap_mv = {gap.gap_mv:.2f} "
+                  f"({gap.samples} of {gap.expected} samples)")
+        return 0
 
     try:
         sizing = design.load(arguments.sizing)
@@ -47,13 +50,6 @@ def main(argv=None):
         from . import layout
         for path in layout.write_all(sizing, arguments.out):
             print(path)
-    return 0
-
-
-def _report_status(gaps):
-    for gap in gaps:
-        print(f"{gap.corner} {gap.netlist} strict_gap_mv = {gap.gap_mv:.2f} "
-              f"({gap.samples} of {gap.expected} samples)")
     return 0
 
 

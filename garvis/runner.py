@@ -44,6 +44,9 @@ def fresh(folder):
     """An empty run folder: the decks append their search records, so a record left by an earlier run
     in the same folder would join the new search."""
     folder = Path(folder)
+    here = Path.cwd().resolve()
+    if folder.resolve() in (here, *here.parents) or (folder / ".git").exists():
+        raise RunError(f"{folder}: a run folder of its own is needed, and this one holds the project")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

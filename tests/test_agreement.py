@@ -162,3 +162,12 @@ def test_a_rerun_starts_from_an_empty_folder(tmp_path):
     assert runner.fresh(folder) == folder
     assert folder.is_dir() and not any(folder.iterdir())
     assert runner.fresh(tmp_path / "new" / "run").is_dir()
+
+
+def test_a_run_folder_is_never_the_project(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(runner.RunError, match="holds the project"):
+        runner.fresh(".")
+    (tmp_path / "clone" / ".git").mkdir(parents=True)
+    with pytest.raises(runner.RunError, match="holds the project"):
+        runner.fresh(tmp_path / "clone")
