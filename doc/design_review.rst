@@ -470,7 +470,10 @@ Benches ``retention`` and ``confirm`` keep abstol at 1e-20, vntol at 1 uV and
 no bypass, so ``runs/agreement.md`` compares the fast settles against the
 former ones and against the SNM zero of bench ``drv``.
 
-Three attempts to reach the plan's 2 s a run are recorded here; none did:
+One ``gap`` run now averages 2.02 s over 45 decks of the sign-off run, three
+samples at each corner, run one at a time, against the plan's 2 s; ss_m40 is the
+slowest corner at 3.7 s. The attempts to go further are recorded here; none was
+taken:
 
 1. DC continuation. Each cell's supply was swept down from the top by
    ``dc`` with the written state as a nodeset, coarse and then fine. At
@@ -483,14 +486,22 @@ Three attempts to reach the plan's 2 s a run are recorded here; none did:
    held and lost points in turn below 514 mV, against 505.5 mV from the
    transient bench; the six identical canaries of the deck read 507 to
    547 mV.
-2. Backward Euler (maxord 1) with the lower abstol: 1.0 to 1.9 s at 13
-   corners, but 6.7 s at fs_m40 and 61 s at ss_m40, before the vntol
-   change.
-3. A looser vntol, 0.3 mV: 2.72 s against 2.90 s a run in the same loaded
-   comparison of 45 runs, but it moved a cell's figure by one or two search
-   steps in 10 of the 45 runs (at most 3.83 mV), so it was not taken. A
-   larger chgtol moved the lowest set at tt_m40 and sf_m40 by one step and
-   was slower at ss_m40.
+2. Backward Euler (maxord 1). Before the vntol change it took 1.0 to 1.9 s
+   at 13 corners but 61 s at ss_m40. With it, the same 45 decks averaged
+   1.93 s, but 14 of them moved a cell's figure by one or two search steps
+   (at most 3.83 mV).
+3. A looser vntol, 0.3 mV: 2.72 s against 2.90 s a run in a loaded
+   comparison of 45 runs, with a cell's figure moved by one or two search
+   steps in 10 of them (at most 3.83 mV).
+4. abstol at 1e-26, which raises the step bound to 464 s: 1.60 s over the
+   45 decks, but 8 of them moved a cell's figure, and at ss_m40 seed 3 cell
+   c1r3, a canary whose mismatch favours its written value, moved from
+   327.21 to 317.64 mV. A larger chgtol moved the lowest set at tt_m40 and
+   sf_m40 by one step and was slower at ss_m40.
+
+Each of these changes the figures that ``runs/agreement.md`` holds to the
+second method, and none has an agreement run of its own, so the settings
+stay as above, with the 2 s open as ``garvis:ci:gap_budget``.
 
 The time of one run at each corner, and the projection of CI on 2 cores, are
 in ``runs/ci_times.md``.

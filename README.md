@@ -13,7 +13,7 @@ packages of `pyproject.toml`):
 
     make signoff     # build netlists, layouts and benches from design/sizing.toml, then signoff run signoff/bitcell.toml
     make test        # the unit tests and one ngspice case of each retention comparison
-    make agreement   # every retention comparison at three corners into runs/agreement.md (about an hour on 6 cores)
+    make agreement   # every retention comparison at three corners into runs/agreement.md (its ss_m40 second-method runs take 15 to 25 minutes a cell)
 
 The project needs these tools on the machine: `signoff`, Magic, Netgen, KLayout and ngspice, with
 the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line
