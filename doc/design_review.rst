@@ -342,10 +342,13 @@ canary whose ``VVDD`` is still sagging keeps it. Last, the higher node must
 exceed 20 mV, the thermal voltage at -40 C. Under that level a latch has no
 gain left to hold a bit, and a canary whose ``VVDD`` had collapsed to a few
 millivolts kept a share of over 10% from leakage offsets alone: in the first
-``make gap-study`` with this rule, two replicas of sample 47 at ss_m40 read
+three-corner study of bench ``gap`` with this rule, before the bench joined
+sign-off, two replicas of sample 47 at ss_m40 read
 held down to 81.5 and 51.9 mV with both nodes under 2 mV, and the lowest set
 came out at 88.04 mV against a bitcell at 164.89 mV. With the level in the
-rule the lowest set at ss_m40 is 470.26 mV over the same 50 samples. Each verdict uses
+rule the lowest set at ss_m40 was 470.26 mV over the same 50 samples, and it is
+465.02 mV in the sign-off run of commit bc8a25d, with the settles of the
+section on the gap rows in sign-off. Each verdict uses
 that cell's own nodes only, and the post scripts recompute every verdict from
 the recorded ``Q`` and ``QB`` and fail the run on any disagreement with the
 deck.
@@ -496,8 +499,19 @@ taken:
 4. abstol at 1e-26, which raises the step bound to 464 s: 1.60 s over the
    45 decks, but 8 of them moved a cell's figure, and at ss_m40 seed 3 cell
    c1r3, a canary whose mismatch favours its written value, moved from
-   327.21 to 317.64 mV. A larger chgtol moved the lowest set at tt_m40 and
-   sf_m40 by one step and was slower at ss_m40.
+   327.21 to 317.64 mV. The second method, run on that cell alone, puts it
+   at 333.31 mV. A larger chgtol moved the lowest set at tt_m40 and sf_m40
+   by one step and was slower at ss_m40.
+
+That cell shows a limit of the present settles. It has no fold, and its
+figure is where its higher node falls through the rule's 20 mV level, which
+it does by about 0.1 mV for each millivolt of supply (19.60 mV at 328.5 mV,
+20.02 mV at 334 mV in the second method's records). A tenth of a millivolt of
+error in that node moves such a figure by about 1 mV, and bench ``gap`` reads
+it 6.1 mV under the second method. It does not decide its set (the set reads
+533.93 mV), and every deciding replica in ``runs/agreement.md`` agrees within
+3 mV, but a cell of this kind that decides a set would carry that error into
+the gap. This is part of ``garvis:study:canary_threshold``.
 
 Each of these changes the figures that ``runs/agreement.md`` holds to the
 second method, and none has an agreement run of its own, so the settings

@@ -1,41 +1,70 @@
 # CI times
 
-Measured with `bash .ci/run` on a clean clone of commit bcd5373, with CI=true and an empty HOME,
-on this workplace's 8-core machine. The run took 11 min 42 s of wall time and 33 min 40 s of CPU
-time (user and system). The 2-core column divides each step's CPU time by two where the step
-runs in parallel, and never goes under the step's longest single run.
+Measured with `bash .ci/run` on a clean clone of commit bc8a25d beside a copy of the shared folder,
+with CI=true and an empty HOME, on this workplace's 8-core machine. One other ngspice process, a
+second-method search of one canary, ran beside it throughout. `.ci/run` prints each step's wall
+time and the user and system CPU time of all that the step ran. The run took 14 min 3 s of wall
+time and 74 min of CPU time.
 
-| Step | Runs | Wall on 8 cores | Projected on 2 cores | Budget on 2 cores |
-|---|---|---|---|---|
-| install (venv and pip) | | 33 s | 33 s | |
-| build: netlists, layouts, benches | | 2 s | 2 s | 2 min |
-| pytest (225 tests, one process), with the extraction of the two cells | | 3 min 2 s | 3 min 2 s | 3 min |
-| of which the retention agreement cases in ngspice (three in `tests/test_agreement.py`) | | about 1 min 50 s | about 1 min 50 s | 5 min |
-| drc, lvs, pex, lef of three cells | | 13 s | 30 s | 2 min |
-| `hold`, `read`, `write` at 15 corners | 45 | 103 s of CPU | 1 min | 1 min |
-| `drv`, 50 samples at tt_27 and 15 corners | 65 | 506 s of CPU | 4 min 15 s | 3 min |
-| `canary` at 15 corners | 15 | 1183 s of CPU, 402 s for ss_m40 | 10 min | 8 min (60 s a corner) |
-| total | | 11 min 42 s | about 20 min | 55 min |
+The 2-core column divides a step's CPU time by two where its runs are independent (the sign-off
+step), and never goes under the step's longest single run; the other steps run one process and
+keep their wall time.
 
-The `canary` bench settles every cell for 1e4 s, because at ss_m40 a canary's VVDD is still
-sagging 100 s after the write and its high sets take thousands of seconds to flip. Twelve corners
-take 20 to 36 s a run, while the -40 C corners took 36 s (ff_m40), 109 s (fs_m40), 112 s
-(tt_m40), 263 s (sf_m40) and 402 s (ss_m40). The ss_m40 run alone sets the step's wall time on
-any number of cores; it took over 17 minutes before the canary was extracted without resistance.
-The `drv` bench grew from 46 to 61 supplies when its grid was raised to 800 mV.
+| Step | Runs | Wall on 8 cores | CPU | Projected on 2 cores | Plan's budget on 2 cores |
+|---|---|---|---|---|---|
+| install (venv and pip) | | 44 s | 43 s | 44 s | |
+| build: netlists, layouts, benches | | 3 s | 3 s | 3 s | 2 min |
+| test: the extraction of two cells and pytest (241 tests, one process) | | 2 min 18 s | 2 min 21 s | 2 min 18 s | 3 min |
+| of which the agreement cases in ngspice (three in `tests/test_agreement.py`, timed by `pytest --durations` in a run of their own) | 3 | about 45 s | about 45 s | about 45 s | 5 min |
+| sign-off, `signoff run signoff/bitcell.toml` | | 10 min 58 s | 70 min 55 s | 35 min 27 s | |
+| of which `hold`, `read`, `write` at 15 corners | 45 | | 99 s | 50 s | 1 min |
+| of which `drv`, 50 samples at tt_27 and 15 corners | 65 | | 556 s | 4 min 38 s | 3 min |
+| of which `canary` at 15 corners | 15 | | 149 s, 55 s at ss_m40 | 75 s | 8 min (60 s a run) |
+| of which `gap`, 50 samples at 15 corners | 750 | | 1759 s | 14 min 39 s | 13 min (2 s a run) |
+| of which the header-dropped fault: `gap`, 50 samples at 15 corners | 750 | 3 min 50 s | 1338 s | 11 min 9 s | 3 to 12 min |
+| of which extraction, DRC, LVS, LEF, post scripts | | | 354 s | 2 min 57 s | 2 min (DRC, LVS, PEX) |
+| gap report | | 0.3 s | 0.3 s | 0.3 s | |
+| total | | 14 min 3 s | 74 min | about 39 min | 60 min |
+
+The plan's budgets are those of its section CI and budgets. Two steps are over theirs: `gap` at
+14 min 39 s against 13 min, because a run averages more than 2 s, and `drv` at 4 min 38 s against
+3 min, since its grid grew to 800 mV. The fault runs the whole row: `signoff` names a row's items
+by the row alone, so no fault can name one corner, and the plan counted 64 minutes for that case.
+The arrays, with 15 minutes of the plan's budget, are not built yet, so the total projects to about
+39 minutes.
+
+The CPU of the benches is the sum of each run's time from its deck to its log in the run folders of
+sign-off, one ngspice thread a run with eight running at once; the rest of the step's CPU, 354 s,
+is the extraction, DRC, LVS and LEF checks and the post scripts.
+
+## One run of each sign-off bench
+
+| Bench | Mean a run in CI | Longest run in CI |
+|---|---|---|
+| `gap` | 2.34 s | 7.18 s (ss_m40) |
+| `gap` under the header-dropped fault | 1.78 s | 2.58 s |
+| `canary` | 9.96 s | 55.0 s (ss_m40); 40.8 s at fs_m40, 5.9 s or less elsewhere |
+| `drv` | 8.56 s | 14.75 s |
+
+`gap` a run in CI, mean at each corner: tt_27 1.96 s, tt_m40 2.11 s, tt_125 2.15 s, ss_27 2.04 s,
+ss_m40 4.62 s, ss_125 2.26 s, ff_27 2.26 s, ff_m40 1.98 s, ff_125 2.20 s, sf_27 2.27 s, sf_m40
+2.22 s, sf_125 2.13 s, fs_27 2.38 s, fs_m40 2.19 s, fs_125 2.41 s.
+
+With eight runs at once a run is slower than alone. Run one at a time, 45 `gap` decks of the
+sign-off run of commit eb5e77b, whose decks and cells equal this run's, samples 1 to 3 at each
+corner, took 2.02 s on average against the plan's 2 s a run, which stays open as
+`garvis:ci:gap_budget`. Mean at each corner, one at a time: tt_27 1.91 s, tt_m40 1.78 s, tt_125
+1.55 s, ss_27 1.85 s, ss_m40 3.72 s, ss_125 1.72 s, ff_27 1.94 s, ff_m40 1.52 s, ff_125 2.16 s,
+sf_27 1.98 s, sf_m40 2.57 s, sf_125 1.86 s, fs_27 1.72 s, fs_m40 2.21 s, fs_125 1.81 s. About
+0.45 s of each run is ngspice loading the models and cells. Before the settles of `gap` and
+`canary` were changed, a `gap` run took about 12 s at tt_27 and 20 to 53 s at ss_m40, and the
+`canary` bench took 402 s at ss_m40 (commit bcd5373).
 
 ## Benches that CI does not run
 
-The `gap` bench is kept out of the configuration. With the bitcell extracted with resistance and
-the canary without, one run on the extracted cells took 12 to 16 s at tt_27, 17 to 19 s at fs_125
-and 20 to 53 s at ss_m40 in `make agreement` (7 runs at a time on 8 cores), and `make gap-study`
-ran its 150 runs at three corners in 18 min 27 s of wall time and 91 min of CPU time. The
-`drv_gap` and `drv_gap_3sigma` rows share 750 runs, and the header-dropped fault would repeat
-them: several CPU-hours against the plan's 2 s a run, so both stay open in `signoff/pending`.
-
-`make agreement` (every retention comparison at tt_27, ss_m40 and fs_125) is not run in CI. A
-whole run with 7 workers took about an hour, most of it the second method's 1e5 s settles at ss_m40
-on the seven cells of bench `gap`, each of which took 15 to 25 minutes. The committed
-`runs/agreement.md` comes from a run that kept the finished runs of the one before and redid the 19
-whose records held a cell judged held with its higher node under 20 mV, the only records that the
-last change of the held-state rule could turn.
+`make agreement` (every retention comparison at tt_27, ss_m40 and fs_125) is not run in CI. Its
+second method settles each cell for 1e5 s with the former tolerances, and at ss_m40 one such search
+in the cells of bench `gap` takes 15 to 25 minutes. The committed `runs/agreement.md` comes from a
+run at commit f837895 with eight workers, which took 33 minutes: it kept the finished runs whose
+decks were unchanged, by the digest that `garvis.agreement` keeps beside each run's figures, and
+reran the others, every `gap` and `canary` run among them.
