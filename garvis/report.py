@@ -96,8 +96,7 @@ def read_values(path):
 
 
 def read_value(fields, source):
-    if len(fields) != len(HEADER):
-        raise ReportError(f"{source}: expected {len(HEADER)} fields, got {len(fields)}")
+    """One row of the values file, whose field count read_values has checked."""
     row, where, text, _, netlist = fields
     match = WHERE.fullmatch(where)
     if not match:
