@@ -71,12 +71,21 @@ CANARIES = [{"name": f"c{state}r{replica}", "state": state, "replica": replica}
 BENCHES = ("hold", "read", "write", "drv", "retention", "gap", "canary")
 
 
-def drv_grid_mv():
-    """Supplies of bench drv, from the top down."""
-    fine_top = SETTINGS["drv_fine_top_mv"]
-    coarse = range(SETTINGS["drv_top_mv"], fine_top, -SETTINGS["drv_coarse_step_mv"])
-    fine = range(fine_top, SETTINGS["drv_bottom_mv"] - 1, -SETTINGS["drv_step_mv"])
-    return list(coarse) + list(fine)
+DRV_GRID = ("drv_top_mv", "drv_fine_top_mv", "drv_bottom_mv", "drv_step_mv", "drv_coarse_step_mv")
+
+
+def drv_grid_mv(**overrides):
+    """Supplies of bench drv, from the top down, as its deck's loop steps them.
+
+    overrides are grid settings of a narrower or coarser run of the same deck; other keys are ignored.
+    """
+    grid = {key: overrides.get(key, SETTINGS[key]) for key in DRV_GRID}
+    fine_top = grid["drv_fine_top_mv"]
+    bottom = grid["drv_bottom_mv"]
+    coarse = range(grid["drv_top_mv"], fine_top, -grid["drv_coarse_step_mv"])
+    start = grid["drv_top_mv"] if not coarse else coarse[-1] - grid["drv_coarse_step_mv"]
+    fine = range(start, bottom - 1, -grid["drv_step_mv"])
+    return [supply for supply in coarse if supply >= bottom] + list(fine)
 
 
 def environment():

@@ -1,7 +1,10 @@
-"""Command line: garvis netlists | benches | layouts | report."""
+"""Command line: garvis netlists | benches | layouts | report | characterise | size."""
 
 import argparse
+import os
+import subprocess
 import sys
+from pathlib import Path
 
 from . import benches, design, netlist
 
@@ -19,6 +22,19 @@ def main(argv=None):
     report.add_argument("--limits", default="signoff/bitcell.limits.toml")
     report.add_argument("--out", default="runs/bitcell_gap.md")
     report.add_argument("--run", default="`garvis report`", help="the run whose values these are, for the report")
+    characterise = commands.add_parser("characterise", help="the four benches at every corner into a runs/ table")
+    characterise.add_argument("--limits", default="signoff/bitcell.limits.toml")
+    characterise.add_argument("--samples", type=int, default=50, help="bench drv samples at the drv_mc row's corners")
+    characterise.add_argument("--workers", type=int, default=os.cpu_count())
+    characterise.add_argument("--folder", default="build/characterise")
+    characterise.add_argument("--out", default="runs/characterisation.md")
+    size = commands.add_parser("size", help="search the device sizes and write them to the sizing file")
+    size.add_argument("--limits", default="signoff/bitcell.limits.toml")
+    size.add_argument("--leading", type=int, default=6, help="candidates that get the Monte Carlo samples")
+    size.add_argument("--samples", type=int, default=50)
+    size.add_argument("--workers", type=int, default=os.cpu_count())
+    size.add_argument("--folder", default="build/size")
+    size.add_argument("--report", default="runs/size_search.md")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "report":
@@ -46,10 +62,64 @@ def main(argv=None):
     elif arguments.command == "benches":
         for path in benches.write_all(sizing):
             print(path)
+    elif arguments.command == "size":
+        return _size(sizing, arguments)
+    elif arguments.command == "characterise":
+        return _characterise(sizing, arguments)
     elif arguments.command == "layouts":
         from . import layout
         for path in layout.write_all(sizing, arguments.out):
             print(path)
+    return 0
+
+
+def _characterise(sizing, arguments):
+    from . import characterise, runner, spec
+    try:
+        limits = spec.load(arguments.limits)
+        folder = runner.fresh(arguments.folder)
+        result = characterise.characterise(sizing, folder, limits, arguments.samples, arguments.workers,
+                                           progress=print)
+    except (spec.SpecError, runner.RunError, characterise.CharacteriseError) as error:
+        print(f"garvis: {error}", file=sys.stderr)
+        return 1
+    command = f"garvis characterise --samples {arguments.samples}"
+    Path(arguments.out).write_text(characterise.table(result, limits, sizing, command))
+    print(f"{arguments.out}: {len(result.nominal)} nominal runs and "
+          f"{sum(len(values) for values in result.samples.values())} samples in {result.seconds:.1f} s")
+    return 0
+
+
+def _commit():
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git checkout"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return found.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def _size(sizing, arguments):
+    from . import design, runner, size, spec
+    command = f"garvis size --leading {arguments.leading} --samples {arguments.samples}"
+    try:
+        limits = spec.load(arguments.limits)
+        folder = runner.fresh(arguments.folder)
+        result = size.search(sizing, limits, folder, arguments.workers, arguments.leading, arguments.samples,
+                             progress=print)
+    except (spec.SpecError, runner.RunError, size.SizeError, size.characterise.CharacteriseError) as error:
+        print(f"garvis: {error}", file=sys.stderr)
+        return 1
+    commit = _commit()
+    Path(arguments.report).write_text(size.report(result, limits, command, commit))
+    if result.chosen is None:
+        print(f"garvis: no candidate meets every row; see {arguments.report}", file=sys.stderr)
+        return 1
+    note = (f"Device sizes of the 6T bitcell, in um, chosen by `{command}` (garvis/size.py) at commit {commit}.\n"
+            f"The tap, the canary header and its VCTRL levels are carried over. Run the search again rather than\n"
+            f"editing the sizes; {arguments.report} has every candidate it scored.")
+    design.dump(result.chosen.sizing, arguments.sizing, note, size.search_table(result, limits, command, commit))
+    print(f"{arguments.sizing}: {result.chosen.label}, area {result.chosen.area_um2:g} um2")
     return 0
 
 

@@ -110,3 +110,24 @@ def load(path="design/sizing.toml"):
     tap_width = _number(tap, "width", "tap", path)
     return Sizing(tap_width=tap_width, path=path, vctrl_mv=tuple(float(value) for value in settings),
                   **devices)
+
+
+def _size(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def dump(sizing, path, note, extra=""):
+    """Writes a sizing file that load() reads back; note heads it and extra tables follow."""
+    lines = [f"# {line}" for line in note.splitlines()] + [f'kit = "{KIT}"', ""]
+    for name in DEVICES:
+        device = sizing.device(name)
+        lines += [f"[bitcell.{name}]", f"w = {_size(device.w)}", f"l = {_size(device.l)}", ""]
+    lines += ["[tap]", f"width = {_size(sizing.tap_width)}", "",
+              "# The header alone sets the canary's DRV above the bitcell's; its gate levels rise from set 0.",
+              "[canary.header]", f"w = {_size(sizing.header.w)}", f"l = {_size(sizing.header.l)}", "",
+              "[canary]", "vctrl_mv = [" + ", ".join(f"{value:g}" for value in sizing.vctrl_mv) + "]"]
+    text = "\n".join(lines) + "\n"
+    if extra:
+        text += "\n" + extra
+    Path(path).write_text(text)
+    return load(path)

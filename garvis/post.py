@@ -35,8 +35,9 @@ def write(folder, supply):
 FLAT_MV = 0.5
 
 
-def drv(folder):
-    """DRV in mV from the butterflies the drv deck wrote at each supply, drv_<mV>_q.txt and _qb.txt."""
+def drv_margins(folder, grid_mv=None):
+    """Supplies and signed hold SNMs, both in mV, from the butterflies the drv deck wrote at each supply,
+    drv_<mV>_q.txt and _qb.txt; grid_mv names the supplies the run had to cover."""
     supplies, margins = [], []
     for forward in sorted(folder.glob("drv_*_q.txt")):
         tag = forward.name[len("drv_"):-len("_q.txt")]
@@ -46,9 +47,15 @@ def drv(folder):
             raise measure.MeasureError(f"{forward}: no supply in the file name") from None
         margins.append(1000 * measure.snm_from_files(forward, folder / f"drv_{tag}_qb.txt"))
         supplies.append(supply_mv)
-    expected = sorted(benches.drv_grid_mv())
+    expected = sorted(benches.drv_grid_mv() if grid_mv is None else grid_mv)
     if sorted(supplies) != [float(value) for value in expected]:
         raise measure.MeasureError(f"{folder}: the DRV grid is incomplete, {len(supplies)} of {len(expected)} supplies")
+    return supplies, margins
+
+
+def drv(folder, grid_mv=None):
+    """DRV in mV from the butterflies of one run of the drv deck."""
+    supplies, margins = drv_margins(folder, grid_mv)
     # below its DRV a balanced cell's SNM reads zero give or take a few tens of microvolts
     return {"drv_mv": measure.drv(supplies, margins, flat=FLAT_MV)}
 

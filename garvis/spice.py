@@ -1,10 +1,13 @@
-"""Model header and batch ngspice runs for decks rendered outside sign-off."""
+"""Model header and batch ngspice runs, through spicelib, for decks rendered outside sign-off."""
 
 import os
 import re
 import subprocess
 from pathlib import Path
 
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+KIT = "sky130"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 OPTIONS = "gmin=1e-18 abstol=1e-20"
 
@@ -25,12 +28,21 @@ MODEL_FILES = (
     "rescap/res_typical__cap_typical__lin.spice",
 )
 
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.M | re.I)
+
 
 class SpiceError(RuntimeError):
     pass
 
 
-def models_folder():
+class Ngspice(NGspiceSimulator):
+    # the kit's models are written for ngspice's HSPICE-compatible mode
+    _compatibility_mode = "hsa"
+
+
+def models_folder(kit=KIT):
+    if kit != KIT:
+        raise SpiceError(f"kit {kit!r} is not installed here; the sizer's models are {KIT!r}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
@@ -40,11 +52,11 @@ def models_folder():
     return folder
 
 
-def header(process, temp, seed=None, options=OPTIONS):
+def header(process, temp, seed=None, options=OPTIONS, kit=KIT):
     """Corner models, temperature and options; a seed switches mismatch on."""
     if process not in PROCESSES:
         raise SpiceError(f"unknown process corner {process!r}")
-    folder = models_folder()
+    folder = models_folder(kit)
     lines = [f".param MC_MM_SWITCH={1 if seed is not None else 0}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {folder / name.format(process=process)}" for name in MODEL_FILES]
@@ -54,19 +66,29 @@ def header(process, temp, seed=None, options=OPTIONS):
 
 
 def run(deck, folder, timeout=600):
-    """Runs a deck in batch in its own folder; any error line or a non-zero exit fails."""
+    """Runs a deck in batch in its own folder; an error line, a non-zero exit or no log fails.
+
+    The log holds what the deck prints; anything ngspice writes outside it goes to run.out.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
     path.write_text(deck)
-    # the kit's models are written for ngspice's HSPICE-compatible mode
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     log = folder / "run.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log.unlink(missing_ok=True)
+    out = folder / "run.out"
+    if not Ngspice.is_available():
+        raise SpiceError("ngspice is not on PATH")
+    try:
+        with open(out, "w") as output:
+            code = Ngspice.run(path.resolve(), timeout=timeout, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s, see {log}") from None
+    if not log.is_file():
+        raise SpiceError(f"ngspice wrote no log, see {out}")
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I):
-        raise SpiceError(f"ngspice failed, see {log}")
+    stray = out.read_text(errors="replace")
+    if code != 0 or ERROR_LINE.search(text) or ERROR_LINE.search(stray):
+        raise SpiceError(f"ngspice failed (exit {code}), see {log}")
     return text
