@@ -5,7 +5,7 @@ CELLS = garvis_bitcell garvis_canary garvis_tap
 # post scripts call python3, which must be the one with the package installed
 SIGNOFF = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all netlists layouts benches extracted lock signoff test gap-report agreement clean
+.PHONY: all netlists layouts benches extracted lock signoff test gap-report agreement characterise size benchmark clean
 all: netlists layouts benches
 
 $(PYTHON): pyproject.toml
@@ -48,6 +48,18 @@ RUN ?= `make signoff`
 gap-report:
 	$(PYTHON) -m garvis report --values build/signoff/bitcell/spec/values.csv \
 	  --limits signoff/bitcell.limits.toml --out $(GAP_REPORT) --run "$(RUN)"
+
+# the bitcell's benches at every corner on the schematic, with the sizer's header
+characterise: netlists
+	$(PYTHON) -m garvis characterise
+
+# searches the device sizes and writes design/sizing.toml and runs/size_search.md; about 15 minutes on 8 cores
+size: $(PYTHON)
+	$(PYTHON) -m garvis size
+
+# garvis characterise against signoff sim on the same benches, into runs/benchmark.md
+benchmark: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) runs/benchmark.py
 
 test: extracted benches
 	$(PYTHON) -m pytest -q

@@ -158,5 +158,15 @@ def table(result, limits, sizing, command):
     return "\n".join(lines) + "\n"
 
 
+def values(result):
+    """The figures as CSV lines, row by row as sign-off names them: bench, corner, seed (0 without mismatch), mV."""
+    lines = ["bench,corner,seed,value_mv"]
+    for (bench, corner), value in sorted(result.nominal.items()):
+        lines.append(f"{bench},{corner},0,{value:.4f}")
+    for (bench, corner), found in sorted(result.samples.items()):
+        lines += [f"{bench},{corner},{seed},{value:.4f}" for seed, value in enumerate(found, 1)]
+    return "\n".join(lines) + "\n"
+
+
 def _limit(row):
     return f"at least {row.minimum:g}" if row.minimum is not None else f"at most {row.maximum:g}"

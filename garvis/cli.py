@@ -28,6 +28,7 @@ def main(argv=None):
     characterise.add_argument("--workers", type=int, default=os.cpu_count())
     characterise.add_argument("--folder", default="build/characterise")
     characterise.add_argument("--out", default="runs/characterisation.md")
+    characterise.add_argument("--values", help="also write every figure to this CSV file")
     size = commands.add_parser("size", help="search the device sizes and write them to the sizing file")
     size.add_argument("--limits", default="signoff/bitcell.limits.toml")
     size.add_argument("--leading", type=int, default=6, help="candidates that get the Monte Carlo samples")
@@ -85,6 +86,8 @@ def _characterise(sizing, arguments):
         return 1
     command = f"garvis characterise --samples {arguments.samples}"
     Path(arguments.out).write_text(characterise.table(result, limits, sizing, command))
+    if arguments.values:
+        Path(arguments.values).write_text(characterise.values(result))
     print(f"{arguments.out}: {len(result.nominal)} nominal runs and "
           f"{sum(len(values) for values in result.samples.values())} samples in {result.seconds:.1f} s")
     return 0

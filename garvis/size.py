@@ -107,27 +107,30 @@ def estimates(sizing):
     }
 
 
-def estimated_margin(found, reference, write_limit_mv):
-    """The smaller of the estimated read margin and write trip margin, each as a share of the reference's."""
-    read = found["read_margin_mv"] / reference["read_margin_mv"]
-    write = (found["write_trip_mv"] - write_limit_mv) / (reference["write_trip_mv"] - write_limit_mv)
-    return min(read, write)
+def estimated_margin(found, reference):
+    """The smaller of the estimated read margin and write trip, each as a share of the reference's."""
+    return min(found["read_margin_mv"] / reference["read_margin_mv"],
+               found["write_trip_mv"] / reference["write_trip_mv"])
 
 
 def screen(candidates, base, limits, count=SIMULATED):
-    """The count candidates with the largest estimated margin against the sizes the search starts from; a
-    candidate whose estimated write trip misses the row, or whose read disturb reaches the opposite inverter's
-    trip point, is dropped whatever the count."""
-    write_limit = limits.row("write_trip").minimum
+    """The count candidates with the largest estimated margins against the sizes the search starts from.
+
+    The equations are first order, so they only rank, and drop a candidate only where a read upsets it (the
+    read disturb reaches the opposite inverter's trip point) or a bitline at 0 V can't write it.
+    """
     reference = estimates(base)
-    if reference["write_trip_mv"] <= write_limit or reference["read_margin_mv"] <= 0:
-        raise SizeError(f"the starting sizes' estimates miss the write or read row: {reference}")
+    if reference["write_trip_mv"] <= 0 or reference["read_margin_mv"] <= 0:
+        raise SizeError(f"the starting sizes can't be read or written by the hand equations: {reference}")
     kept = []
     for candidate in candidates:
-        candidate.estimates = estimates(candidate.sizing)
-        if candidate.estimates["write_trip_mv"] >= write_limit and candidate.estimates["read_margin_mv"] > 0:
+        try:
+            candidate.estimates = estimates(candidate.sizing)
+        except equations.EquationError:
+            continue
+        if candidate.estimates["write_trip_mv"] > 0 and candidate.estimates["read_margin_mv"] > 0:
             kept.append(candidate)
-    kept.sort(key=lambda candidate: -estimated_margin(candidate.estimates, reference, write_limit))
+    kept.sort(key=lambda candidate: -estimated_margin(candidate.estimates, reference))
     return kept[:count]
 
 
