@@ -242,8 +242,9 @@ Third review and the retention cases
 Findings 10 and 11 of the plan's third review, and the six failing cases of
 the issue on retention figures, were reproduced on commit de55bb6 and are
 covered as below. Finding 9, and the sign-off half of finding 11, are covered
-in the next section, with the gap rows in sign-off. Findings 12 and 13 belong
-to the issues on the canary configuration and the size search.
+in the next section, with the gap rows in sign-off. Finding 13 is covered in the
+section on the size search, and finding 12 belongs to the issue on the canary
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -519,3 +520,133 @@ stay as above, with the 2 s open as ``garvis:ci:gap_budget``.
 
 The time of one run at each corner, and the projection of CI on 2 cores, are
 in ``runs/ci_times.md``.
+
+The size search
+---------------
+
+``garvis size`` chose PD 0.65/0.15, AX 0.5/0.2 and PU 0.42/0.15 um, 7.93 um2,
+where the hand-picked cell was PD 0.55/0.15, AX 0.42/0.15 and PU 0.42/0.15 um,
+7.38 um2. ``runs/size_search.md`` holds every candidate it scored, and
+``design/sizing.toml`` the chosen figures. The search is described in the
+README, section Sizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - The nominal DRV at tt_27 (198 mV) sat 150 mV under the 350 mV limit
+       and the worst of 50 samples (337 mV) 13 mV under it, so a search that
+       scored the nominal figure saw ten times the real margin.
+     - Bench ``drv`` runs without mismatch only as a screen, and the leading
+       candidates are scored by the worst of the row's 50 fixed seeds at
+       tt_27. A candidate whose worst sample misses the row never ranks
+       above one that meets every row. The other corners' nominal DRV is
+       written beside the margins in the sizing file and not scored.
+     - ``test_a_wide_nominal_drv_margin_with_a_worst_sample_just_past_350_mv_is_rejected``
+       in ``tests/test_size.py``: a candidate with a nominal DRV of 198 mV
+       and a worst sample of 350.1 mV passes the nominal screen, then fails
+       every row, and the search chooses the candidate whose worst sample is
+       349.9 mV. In the search itself the chosen cell's worst sample on the
+       schematic is 288.48 mV (seed 47) against a nominal 185.77 mV.
+
+The equations are checked against ngspice at one point each in
+``tests/test_equations.py``, on the chosen sizes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Equation
+     - Corner
+     - Estimate
+     - Simulation
+     - Window in the test
+   * - Cell ratio, against the on-current ratio of PD and AX
+     - tt_27
+     - 1.73
+     - 1.47
+     - 25%
+   * - Read disturb voltage, against ``Q`` of the read butterfly with
+       ``QB`` forced to VDD
+     - tt_27, sf_125
+     - 252, 281 mV
+     - 231, 263 mV
+     - 15%
+   * - The same with PD and AX swapped
+     - tt_27
+     - 447 mV
+     - 417 mV
+     - 15%
+   * - Write trip, against bench ``write``
+     - tt_27, fs_125
+     - 616, 460 mV
+     - 701, 568 mV
+     - 0.65 to 1.05 of the bench
+
+The cell ratio falls short of W/L where the lengths differ, because the
+devices are velocity saturated. The write estimate reads low because the
+latch regenerates before the node reaches the opposite inverter's trip point.
+PU's gate sits at the read disturb voltage of the '0' node, not at 0 V, and
+taking it at 0 V had put the estimate at half the bench's at fs_125. The
+screen ranks candidates against the starting sizes' own estimates, so an
+even bias of this kind cancels.
+
+The pull-down fault
+~~~~~~~~~~~~~~~~~~~
+
+The plan's pull-down shrink lowers the PD width until read SNM misses its
+100 mV row. No width that the kit models does that. nfet_01v8 is binned
+down to 0.42 um, and ngspice finds no model for 0.36 um. With PD at
+0.42/0.15 um and the chosen AX, read SNM still reads 200.12 mV at sf_125, its
+worst corner, and 244.05 to 369.13 mV at the other 14. Over the widths tried
+at sf_125 the figure falls by about 330 mV per um (0.65 um: 276.05 mV,
+0.5 um: 226.49 mV, 0.42 um: 200.12 mV), so it would reach 100 mV only near
+0.12 um. The hand-picked AX widths give the same answer: PD at 0.42/0.15 um
+with AX at 0.5, 0.55 and 0.6/0.15 um read 159.4, 144.4 and 122.5 mV at
+sf_125. The ``[[fault]]`` ``pulldown_shrink`` therefore draws PD at 0.42 um,
+is run in every sign-off, and stands in ``signoff/pending`` as a fault that
+is not caught.
+
+Runs of the sizer
+~~~~~~~~~~~~~~~~~
+
+The sizer renders the sign-off templates with its own model header and runs
+them through spicelib, a run folder and one ngspice thread each. It changes
+three bench settings, each checked against the sign-off setting before it was
+taken:
+
+* Butterfly sweeps of benches ``hold`` and ``read`` at 5 mV steps rather than
+  1 mV. Over hold and read at tt_27, sf_125, ff_125, ss_m40 and fs_125 no SNM
+  moved by more than 0.37 mV.
+* The write transient at a 50 ps step rather than 10 ps. The trip was the
+  same to 0.01 mV at tt_27, fs_125, ss_m40 and sf_125.
+* Bench ``drv`` in two runs of its deck: a coarse pass at every 60 mV above
+  500 mV and every 50 mV under it, with 20 sweep points, finds the first
+  crossing from the top, and a fine pass runs the sign-off grid with its 100
+  points from the grid point above that crossing down to its foot. The
+  interpolation then sees the same points as a run of the whole grid. A
+  coarse point that the fine pass contradicts moves the bracket, and after
+  four fine passes the run fails. Over 12 runs at tt_27, fs_125, ss_m40 and
+  sf_125, nominal and seeds 3 and 47, the figure was the whole grid's to
+  1e-3 mV.
+
+``make benchmark`` ran ``signoff sim`` and ``garvis characterise`` on the same
+benches, corners and seeds, one after the other on 8 cores
+(``runs/benchmark.md``): 64.0 s against 21.2 s, 3.02 times faster, with every
+figure within 0.05 mV. The goal of 5 times is not met, and stays open as
+``garvis:sizer:benchmark``. The 65 runs of bench ``drv`` take about 2 s each,
+and 0.4 s of every ngspice run is the loading of the kit's models. Two further
+attempts were measured and not taken:
+
+1. A coarse pass with 10 sweep points on a 20 mV grid, so that the fine pass
+   needs four supplies: 27.7 s against 30.9 s summed over 12 runs run eight
+   at a time. The coarse pass then misread the crossing in 3 of the 12 (in
+   2 with 20 points), and each of those needed a second fine pass.
+2. Fine sweeps of 50 points rather than 100: the whole grid at 50 points put
+   the nominal DRV at fs_125 at 456.25 mV against 458.26 mV, 2.01 mV off,
+   which is outside the 2 mV the benchmark allows.

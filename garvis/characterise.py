@@ -2,7 +2,6 @@
 
 import math
 import os
-import statistics
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -94,13 +93,6 @@ def sample_jobs(bench, corner, samples):
     return [Job(bench, corner, seed) for seed in range(1, samples + 1)]
 
 
-def tail_mv(values, sigmas):
-    """Mean less sigmas sample standard deviations."""
-    if len(values) < 2:
-        raise CharacteriseError(f"a tail needs two samples or more, got {len(values)}")
-    return statistics.fmean(values) - sigmas * statistics.stdev(values)
-
-
 @dataclass
 class Characterisation:
     nominal: dict           # (bench, corner name) -> mV
@@ -133,12 +125,12 @@ def characterise(sizing, folder, limits, samples=50, workers=1, progress=None):
     return Characterisation(nominal, sampled, time.monotonic() - started)
 
 
-def table(result, limits, sizing, command):
+def table(result, limits, sizing, run):
     """The characterisation as a Markdown report."""
     corners = [corner.name for corner in limits.corners]
     lines = [f"# Bitcell characterisation on the schematic", "",
              f"Sizes in um: PD {sizing.pd.w}/{sizing.pd.l}, AX {sizing.ax.w}/{sizing.ax.l}, "
-             f"PU {sizing.pu.w}/{sizing.pu.l}. Written by `{command}` in {result.seconds:.0f} s.", "",
+             f"PU {sizing.pu.w}/{sizing.pu.l}. Written by {run} in {result.seconds:.0f} s.", "",
              "| corner | hold SNM (mV) | read SNM (mV) | write trip (mV) | DRV (mV) |", "|---|---|---|---|---|"]
     for corner in corners:
         values = [result.nominal.get((bench, corner), math.nan) for bench in ("hold", "read", "write", "drv")]

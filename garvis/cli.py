@@ -85,7 +85,7 @@ def _characterise(sizing, arguments):
         print(f"garvis: {error}", file=sys.stderr)
         return 1
     command = f"garvis characterise --samples {arguments.samples}"
-    Path(arguments.out).write_text(characterise.table(result, limits, sizing, command))
+    Path(arguments.out).write_text(characterise.table(result, limits, sizing, f"`{command}` at commit {_commit()}"))
     if arguments.values:
         Path(arguments.values).write_text(characterise.values(result))
     print(f"{arguments.out}: {len(result.nominal)} nominal runs and "

@@ -92,6 +92,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="runs/benchmark.md")
     parser.add_argument("--folder", default="build/benchmark")
+    parser.add_argument("--characterisation", default="runs/characterisation.md")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -99,7 +100,7 @@ def main(argv=None):
 
     signoff_s = timed(SIGNOFF_COMMAND, folder / "signoff.log")
     characterise = [sys.executable, "-m", "garvis", "characterise", "--samples", "50",
-                    "--folder", str(folder / "runs"), "--out", str(folder / "characterisation.md"),
+                    "--folder", str(folder / "runs"), "--out", arguments.characterisation,
                     "--values", str(folder / "values.csv")]
     garvis_s = timed(characterise, folder / "garvis.log")
 

@@ -1,5 +1,3 @@
-"""The alpha-power device table and the cell equations, checked against ngspice."""
-
 import dataclasses
 import os
 import re
@@ -223,21 +221,23 @@ def test_read_margin_is_trip_less_disturb():
 
 
 # equations against ngspice
-# Ratios of W/L track the simulated on-currents within 10% for equal L; access_ratio comes from the
-# table's on-currents, which the fit meets exactly on the grid.
+# Ratios of W/L track the simulated on-currents within 6% for equal lengths. Velocity saturation puts
+# the current ratio of PD 0.65/0.15 to AX 0.5/0.2 at 1.47 against 1.73 (-15%), so the window is 25%,
+# which still loses a doubled, halved or inverted ratio. access_ratio comes from the table's
+# on-currents, which the fit meets exactly on the grid.
 
 @pytest.mark.parametrize("candidate, sizing", [("today", SIZING), ("wider", WIDER)])
 def test_cell_ratio_against_on_currents(on_ua, candidate, sizing):
     currents = on_ua[candidate]
 
-    assert equations.cell_ratio(sizing) == pytest.approx(currents["pd"] / currents["ax"], rel=0.1)
+    assert equations.cell_ratio(sizing) == pytest.approx(currents["pd"] / currents["ax"], rel=0.25)
 
 
 @pytest.mark.parametrize("candidate, sizing", [("today", SIZING), ("wider", WIDER)])
 def test_pullup_ratio_against_on_currents(on_ua, candidate, sizing):
     currents = on_ua[candidate]
 
-    assert equations.pullup_ratio(sizing) == pytest.approx(currents["pu"] / currents["pfet_ax"], rel=0.1)
+    assert equations.pullup_ratio(sizing) == pytest.approx(currents["pu"] / currents["pfet_ax"], rel=0.25)
 
 
 @pytest.mark.parametrize("candidate, sizing", [("today", SIZING), ("wider", WIDER)])
@@ -247,7 +247,7 @@ def test_access_ratio_against_on_currents(on_ua, candidate, sizing):
     assert equations.access_ratio(sizing, "tt_27") == pytest.approx(currents["ax"] / currents["pu"], rel=0.03)
 
 
-# read bench, tt_27 / sf_125 / swapped at tt_27: estimate 279 / 331 / 414 mV against 261 / 314 / 378
+# read bench, tt_27 / sf_125 / swapped at tt_27: estimate 252 / 281 / 447 mV against 231 / 263 / 417
 @pytest.mark.parametrize("corner, sizing", [("tt_27", SIZING), ("sf_125", SIZING), ("tt_27", SWAPPED)],
                          ids=["tt_27", "sf_125", "swapped_tt_27"])
 def test_read_disturb_against_the_read_bench(bench, corner, sizing):
@@ -263,8 +263,8 @@ def test_inverter_trip_against_the_hold_bench(bench):
 
 
 # The write estimate reads under the bench, since the latch regenerates before the node reaches the
-# trip point: 0.90 of it at tt_27 and 0.77 at fs_125. The window keeps both and loses either one doubled
-# or halved.
+# trip point: 0.88 of it at tt_27 and 0.81 at fs_125 (616 against 701 mV, 460 against 568 mV). The
+# window keeps both and loses either one doubled or halved.
 @pytest.mark.parametrize("corner", ["tt_27", "fs_125"])
 def test_write_trip_against_the_write_bench(bench, corner):
     figures, _ = bench("write", corner)

@@ -1,4 +1,8 @@
+from pathlib import Path
+
 import pytest
+
+from garvis import design, netlist, runner
 
 
 @pytest.mark.parametrize("process, temp, seed", [
@@ -23,10 +27,21 @@ def test_drv_is_the_weaker_state_for_seeds_skewed_each_way(tmp_path, simulate, p
     assert figures.get(f"state{stronger}_mv", 0.0) < figures["drv_mv"] - 30.0, figures
 
 
-def test_drv_above_500_mv_at_fs_125(tmp_path, simulate):
-    # seed 8 loses its 1 state near 520 mV at fs_125, above the 500 mV top the DRV searches once had
-    butterfly = simulate("drv", tmp_path / "drv", "fs", 125, 8)
-    held = simulate("retention", tmp_path / "retention", "fs", 125, 8)
+HANDPICKED = Path(__file__).parent / "cases" / "handpicked_sizing.toml"
+
+
+# seed 8 of the hand-picked cell and seed 7 of the searched one lose their 1 state near 520 mV at fs_125,
+# above the 500 mV top the DRV searches once had
+@pytest.mark.parametrize("cell, seed", [("handpicked", 8), ("searched", 7)])
+def test_drv_above_500_mv_at_fs_125(tmp_path, cell, seed):
+    root = Path(__file__).resolve().parents[1]
+    sizing = None
+    if cell == "handpicked":
+        sizing = design.load(HANDPICKED)
+        root = tmp_path / "root"
+        netlist.write_all(sizing, root / "cells")
+    butterfly = runner.simulate("drv", tmp_path / "drv", "fs", 125, seed, sizing=sizing, root=root)
+    held = runner.simulate("retention", tmp_path / "retention", "fs", 125, seed, sizing=sizing, root=root)
 
     assert 505 < butterfly["drv_mv"] < 560, butterfly
     assert abs(held["drv_mv"] - butterfly["drv_mv"]) <= 2.0, (held, butterfly)

@@ -165,7 +165,6 @@ def test_sizes_the_layout_cannot_draw_fail():
 # sizing file
 
 def test_the_sizing_file_round_trips_with_a_search_table(tmp_path):
-    found = candidate()
     extra = '[search]\ncommand = "garvis size"\n'
     written = design.dump(dataclasses.replace(BASE, pd=design.Device(0.6, 0.18), pu=design.Device(0.42, 0.18)),
                           tmp_path / "sizing.toml", "chosen by a test", extra)
@@ -174,7 +173,8 @@ def test_the_sizing_file_round_trips_with_a_search_table(tmp_path):
     assert written.vctrl_mv == BASE.vctrl_mv and written.header == BASE.header
     assert (tmp_path / "sizing.toml").read_text().startswith("# chosen by a test\n")
     assert "[search]" in (tmp_path / "sizing.toml").read_text()
-    assert found.label == "PD 0.55/0.15, AX 0.42/0.15, PU 0.42/0.15"
+    labelled = size.Candidate(size.with_sizes(BASE, 0.55, 0.42, 0.5, 0.18, 0.15), 7.5)
+    assert labelled.label == "PD 0.55/0.15, AX 0.42/0.18, PU 0.5/0.15"
 
 
 # characterisation
@@ -206,3 +206,24 @@ def test_limits_that_cannot_be_read_fail(tmp_path):
         spec.load(garbled)
     with pytest.raises(spec.SpecError, match="no limit"):
         spec.Row("drv_corners", "drv.drv_mv", None, None, 0, ()).margin(100.0)
+
+
+def test_a_failed_run_stops_the_characterisation_with_its_job(tmp_path):
+    broken = spec.Corner("nokit_27", "nokit", 27)
+    jobs = [characterise.Job("hold", broken)]
+    with pytest.raises(characterise.CharacteriseError, match="hold at nokit_27 seed 0: unknown process corner"):
+        characterise.run_jobs(jobs, tmp_path, BASE, workers=1)
+
+
+
+def test_the_characterisation_table_names_the_worst_corner_and_sample():
+    result = characterise.Characterisation({}, {("drv", "tt_27"): [250.0, 300.0, 280.0]}, 12.0)
+    for bench, value in (("hold", 700.0), ("read", 300.0), ("write", 600.0), ("drv", 200.0)):
+        for corner in CORNERS:
+            result.nominal[(bench, corner)] = value
+    result.nominal[("read", "sf_125")] = 250.0
+    text = characterise.table(result, LIMITS, BASE, "a test")
+
+    assert "| read_snm | at least 100 | 250.00 | sf_125 | 150.0% |" in text
+    assert "| drv_mc | at most 350 | 300.00 (worst of 3, seed 2) | tt_27 | 14.3% |" in text
+    assert characterise.values(result).splitlines()[0] == "bench,corner,seed,value_mv"

@@ -14,6 +14,9 @@ packages of `pyproject.toml`):
     make signoff     # build netlists, layouts and benches from design/sizing.toml, then signoff run signoff/bitcell.toml
     make test        # the unit tests and one ngspice case of each retention comparison
     make agreement   # every retention comparison at three corners into runs/agreement.md (its ss_m40 second-method runs take 15 to 25 minutes a cell)
+    make size        # the size search: writes design/sizing.toml and runs/size_search.md (about 10 minutes on 8 cores)
+    make characterise  # hold, read, write and drv at the 15 corners and drv's 50 samples into runs/characterisation.md
+    make benchmark   # garvis characterise against signoff sim on the same benches into runs/benchmark.md
 
 The project needs these tools on the machine: `signoff`, Magic, Netgen, KLayout and ngspice, with
 the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line
@@ -32,7 +35,10 @@ the registry, so none was replaced.
 | `garvis/layout.py` | design rule table and the Magic Tcl generators of `garvis_bitcell` and `garvis_tap` |
 | `garvis/templates/` | Jinja2 bench templates, rendered into `build/benches/` |
 | `garvis/measure.py`, `garvis/post.py` | signed butterfly SNM, DRV, the held-state rule, search checks, the replica vote and the bench post scripts |
-| `garvis/spice.py`, `garvis/runner.py` | model header, batch ngspice runs and benches run outside sign-off (tests, studies) |
+| `garvis/spice.py`, `garvis/runner.py` | the sizer's model header, batch ngspice runs through spicelib, and benches run outside sign-off |
+| `garvis/devices.py`, `garvis/device_parameters.csv` | alpha-power fits of single nfet_01v8 and pfet_01v8 devices at each corner, and the generated table |
+| `garvis/equations.py` | hand equations: cell, pull-up and access ratios, read disturb voltage, write trip estimate |
+| `garvis/characterise.py`, `garvis/size.py` | `garvis characterise` and `garvis size`, the benches over corners and seeds in parallel, and the size search |
 | `garvis/agreement.py` | `make agreement`: each retention figure against a second method at tt_27, ss_m40 and fs_125 |
 | `garvis/report.py` | `garvis report`: the strict DRV gap from sign-off's values file |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
@@ -65,3 +71,27 @@ voltage tolerance and device bypass (`garvis/templates/settle_options.j2`); `ret
 sign-off run's values.
 The canary is extracted with capacitance only and the bitcell with resistance too; `runs/extraction_rc.md` compares
 the DC figures with and without resistance.
+
+## Sizer
+
+`garvis size` picks the widths and lengths of PD, AX and PU on a grid (`GRID` in `garvis/size.py`)
+and writes them, with the margins and tails it found, to `design/sizing.toml`. The PU length
+follows the PD length, since the two share a gate column in the layout, and the area of each
+candidate is the layout generator's own, so the area row is met before anything is simulated.
+The search then narrows the grid in four steps:
+
+1. The hand equations rank the candidates by the smaller of the estimated read margin at sf_125
+   and the estimated write trip at fs_125, each against the starting sizes, and pass the best 48
+   on. They drop only a candidate that a read upsets or a bitline at 0 V can't write.
+2. Each of those runs hold, read and write at the 15 corners and drv at tt_27 without mismatch, on
+   its own schematic netlists. A candidate must meet every row there, DRV included.
+3. The first 10 seeds of read at sf_125 and write at fs_125 pick the 6 leading candidates.
+4. The leading candidates run drv at the 50 fixed seeds of the `drv_mc` row, and read and write
+   at the 50 seeds of the two tail corners.
+
+Candidates that meet every row, DRV by its worst sample, rank by the smaller margin of the array
+tails (mean less 4.5 sigma of read SNM at sf_125 and write trip at fs_125); the rest rank by their
+smallest margin. The sizer renders the sign-off templates with its own header: 5 mV butterfly
+steps, a 50 ps write transient step, and bench `drv` as a coarse pass and a pass on the sign-off
+grid around the first crossing, which gives the whole grid's figure. `make benchmark` compares
+these runs with `signoff sim` on the same benches.
