@@ -1,6 +1,6 @@
 # Bitcell size search
 
-Made by `garvis size --leading 6 --samples 50` at commit 3e645fa with local changes in 7.3 min. The grid held 384 candidates: 164 lay outside the area row and 0 could not be drawn. The hand equations passed 48 of the 220 left on to simulation at every corner without mismatch, and the 6 leading candidates got 50 fixed seeds of bench drv at the drv_mc row's corner and of the two tail benches.
+Made by `garvis size --leading 6 --samples 50` at commit 1d329c2 in 7.0 min. The grid held 384 candidates: 164 lay outside the area row and 0 could not be drawn. The hand equations passed 48 of the 220 left on to simulation at every corner without mismatch, and the 6 leading candidates got 50 fixed seeds of bench drv at the drv_mc row's corner and of the two tail benches.
 
 | rank | sizes, W/L in um | area (um2) | smallest margin | DRV, worst sample (mV) | read SNM tail at sf_125 (mV) | write trip tail at fs_125 (mV) | meets every row |
 |---|---|---|---|---|---|---|---|
@@ -15,6 +15,7 @@ Candidates simulated without mismatch, worst corner of each row, in mV:
 
 | sizes, W/L in um | area (um2) | hold SNM | read SNM | write trip | DRV at tt_27 | read SNM tail, screen seeds | write trip tail, screen seeds | estimated read margin at sf_125 | estimated write trip at fs_125 |
 |---|---|---|---|---|---|---|---|---|---|
+| PD 0.65/0.15, AX 0.6/0.18, PU 0.42/0.15 | 7.8128 | 631.9 (sf_125) | 227.2 (sf_125) | 640.5 (fs_125) | 185.8 | 120.8 | 507.1 | 411.8 | 560.6 |
 | PD 0.65/0.15, AX 0.6/0.2, PU 0.42/0.15 | 7.9344 | 631.9 (sf_125) | 240.6 (sf_125) | 633.5 (fs_125) | 185.8 | 141.5 | 517.8 | 425.9 | 551.8 |
 | PD 0.7/0.15, AX 0.6/0.18, PU 0.42/0.15 | 7.9413 | 631.5 (sf_125) | 243.2 (sf_125) | 632.6 (fs_125) | 179.7 | 143.3 | 498.7 | 433.6 | 546.4 |
 | PD 0.7/0.15, AX 0.6/0.15, PU 0.42/0.15 | 7.7559 | 631.5 (sf_125) | 221.9 (sf_125) | 628.6 (fs_125) | 179.7 | 105.2 | 456.0 | 414.7 | 553.9 |
@@ -24,9 +25,11 @@ Candidates simulated without mismatch, worst corner of each row, in mV:
 | PD 0.65/0.15, AX 0.55/0.2, PU 0.42/0.15 | 7.9344 | 631.9 (sf_125) | 252.9 (sf_125) | 612.8 (fs_125) | 185.8 | 151.3 | 484.6 | 442.7 | 516.4 |
 | PD 0.6/0.15, AX 0.6/0.2, PU 0.5/0.15 | 7.7238 | 631.6 (ff_125) | 236.0 (sf_125) | 611.1 (fs_125) | 199.9 | 130.1 | 495.2 | 418.2 | 525.9 |
 | PD 0.7/0.15, AX 0.55/0.18, PU 0.42/0.15 | 7.9413 | 631.5 (sf_125) | 257.6 (sf_125) | 606.7 (fs_125) | 179.7 | 154.5 | 457.3 | 453.2 | 505.4 |
+| PD 0.55/0.15, AX 0.55/0.2, PU 0.5/0.15 | 7.5978 | 627.7 (ff_125) | 229.6 (sf_125) | 601.0 (fs_125) | 208.6 | 112.1 | 473.1 | 410.8 | 506.2 |
 | PD 0.7/0.15, AX 0.6/0.15, PU 0.5/0.15 | 7.9441 | 635.2 (sf_125) | 234.0 (sf_125) | 600.1 (fs_125) | 189.9 | 117.3 | 425.8 | 429.1 | 510.0 |
 | PD 0.65/0.15, AX 0.55/0.15, PU 0.42/0.15 | 7.6304 | 631.9 (sf_125) | 226.4 (sf_125) | 600.1 (fs_125) | 185.8 | 97.5 | 406.4 | 417.7 | 518.6 |
 | PD 0.7/0.18, AX 0.5/0.15, PU 0.42/0.18 | 7.9413 | 626.1 (sf_125) | 225.5 (sf_125) | 600.1 (fs_125) | 123.3 | 99.8 | 372.7 | 416.9 | 516.2 |
+| PD 0.65/0.18, AX 0.5/0.18, PU 0.42/0.18 | 7.9952 | 625.4 (sf_125) | 239.2 (sf_125) | 600.1 (fs_125) | 114.8 | 130.6 | 424.8 | 412.3 | 520.3 |
 | PD 0.7/0.15, AX 0.55/0.15, PU 0.42/0.15 | 7.7559 | 631.5 (sf_125) | 242.8 (sf_125) | 592.6 (fs_125) | 179.7 | 121.1 | 397.8 | 439.3 | 504.9 |
 | PD 0.6/0.15, AX 0.55/0.18, PU 0.5/0.15 | 7.877 | 631.6 (ff_125) | 236.9 (sf_125) | 592.2 (fs_125) | 199.9 | 119.9 | 442.9 | 424.9 | 488.7 |
 | PD 0.55/0.15, AX 0.5/0.2, PU 0.42/0.15 | 7.6734 | 631.7 (ff_125) | 240.7 (sf_125) | 589.5 (fs_125) | 198.3 | 118.4 | 443.7 | 422.5 | 494.7 |
@@ -55,11 +58,8 @@ Candidates simulated without mismatch, worst corner of each row, in mV:
 | PD 0.7/0.18, AX 0.42/0.15, PU 0.42/0.18 | 7.9413 | 626.1 (sf_125) | 253.9 (sf_125) | 532.8 (fs_125) | 123.3 | 111.4 | 236.3 | 449.5 | 433.2 |
 | PD 0.42/0.15, AX 0.42/0.2, PU 0.42/0.15 | 7.0812 | 629.7 (sf_125) | 241.8 (sf_125) | 529.3 (fs_125) | 220.0 | 74.9 | 344.1 | 415.6 | 417.3 |
 | PD 0.6/0.18, AX 0.42/0.2, PU 0.42/0.18 | 7.9833 | 624.4 (sf_125) | 268.1 (sf_125) | 528.4 (fs_125) | 105.4 | 153.7 | 334.6 | 449.2 | 420.6 |
-| PD 0.7/0.15, AX 0.5/0.15, PU 0.5/0.15 | 7.9441 | 635.2 (sf_125) | 269.3 (sf_125) | 528.0 (fs_125) | 189.9 | 140.3 | 301.3 | 471.5 | 397.1 |
 | PD 0.55/0.15, AX 0.42/0.15, PU 0.42/0.15 | 7.3794 | 631.7 (ff_125) | 232.4 (sf_125) | 521.9 (fs_125) | 198.3 | 56.8 | 231.4 | 422.3 | 402.6 |
-| PD 0.5/0.18, AX 0.42/0.2, PU 0.5/0.18 | 7.9165 | 638.3 (sf_125) | 249.3 (sf_125) | 518.8 (fs_125) | 136.3 | 119.3 | 324.3 | 420.6 | 400.7 |
 | PD 0.6/0.18, AX 0.42/0.15, PU 0.5/0.18 | 7.877 | 630.3 (sf_125) | 232.0 (sf_125) | 516.1 (fs_125) | 117.8 | 74.3 | 216.4 | 413.8 | 402.9 |
 | PD 0.6/0.18, AX 0.42/0.18, PU 0.42/0.18 | 7.8637 | 624.4 (sf_125) | 267.0 (sf_125) | 506.5 (fs_125) | 105.3 | 141.7 | 282.2 | 429.7 | 438.9 |
 | PD 0.65/0.18, AX 0.42/0.18, PU 0.42/0.18 | 7.9952 | 625.4 (sf_125) | 282.6 (sf_125) | 498.1 (fs_125) | 114.7 | 164.0 | 272.7 | 453.0 | 426.3 |
 | PD 0.5/0.15, AX 0.42/0.18, PU 0.42/0.15 | 7.4273 | 628.8 (ff_125) | 265.5 (sf_125) | 486.7 (fs_125) | 205.0 | 113.7 | 270.1 | 430.6 | 404.4 |
-| PD 0.55/0.18, AX 0.42/0.18, PU 0.5/0.18 | 7.9295 | 628.7 (sf_125) | 260.0 (sf_125) | 479.7 (fs_125) | 107.7 | 127.4 | 253.5 | 417.5 | 401.2 |
