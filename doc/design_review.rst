@@ -637,8 +637,9 @@ taken:
 
 ``make benchmark`` ran ``signoff sim`` and ``garvis characterise`` on the same
 benches, corners and seeds, one after the other on 8 cores
-(``runs/benchmark.md``): 64.0 s against 21.2 s, 3.02 times faster, with every
-figure within 0.05 mV. The goal of 5 times is not met, and stays open as
+(``runs/benchmark.md``, made at commit cfc114f): 54.1 s against 20.5 s, 2.64
+times faster, with every figure within 0.05 mV. An earlier run of the same code
+gave 64.0 s against 21.2 s, 3.02 times. The goal of 5 times is not met, and stays open as
 ``garvis:sizer:benchmark``. The 65 runs of bench ``drv`` take about 2 s each,
 and 0.4 s of every ngspice run is the loading of the kit's models. Two further
 attempts were measured and not taken:

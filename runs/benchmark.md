@@ -1,13 +1,13 @@
 # Sizer runs against sign-off's
 
-Made by `make benchmark` (runs/benchmark.py) at commit 3e645fa, one command after the other on the same machine, each with every core. Both ran bench hold, read, write and drv at the 15 corners without mismatch and bench drv at 50 fixed seeds at tt_27, on the schematic of the same sizing.
+Made by `make benchmark` (runs/benchmark.py) at commit cfc114f, one command after the other on the same machine, each with every core. Both ran bench hold, read, write and drv at the 15 corners without mismatch and bench drv at 50 fixed seeds at tt_27, on the schematic of the same sizing.
 
 | command | wall time (s) |
 |---|---|
-| `signoff sim signoff/bitcell.toml hold read write drv --schematic` | 64.0 |
-| `garvis characterise --samples 50` | 21.2 |
+| `signoff sim signoff/bitcell.toml hold read write drv --schematic` | 54.1 |
+| `garvis characterise --samples 50` | 20.5 |
 
-The sizer's runs took 3.02 times less wall time.
+The sizer's runs took 2.64 times less wall time.
 
 | row | where | signoff sim (mV) | garvis characterise (mV) | difference (mV) |
 |---|---|---|---|---|

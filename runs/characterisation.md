@@ -1,6 +1,6 @@
 # Bitcell characterisation on the schematic
 
-Sizes in um: PD 0.65/0.15, AX 0.5/0.2, PU 0.42/0.15. Written by `garvis characterise --samples 50` at commit 3e645fa with local changes in 21 s.
+Sizes in um: PD 0.65/0.15, AX 0.5/0.2, PU 0.42/0.15. Written by `garvis characterise --samples 50` at commit cfc114f in 19 s.
 
 | corner | hold SNM (mV) | read SNM (mV) | write trip (mV) | DRV (mV) |
 |---|---|---|---|---|
