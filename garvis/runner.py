@@ -62,7 +62,7 @@ def figures(bench, folder, variables=None):
     try:
         if bench == "write":
             return post.write(folder, SUPPLY_V)
-        if bench == "drv" and "drv_top_mv" in variables:
+        if bench == "drv" and set(variables) & set(benches.DRV_GRID):
             return post.drv(folder, grid_mv=benches.drv_grid_mv(**variables))
         return post.POSTS[bench](folder)
     except measure.MeasureError as error:
@@ -107,7 +107,7 @@ def confirm(folder, process, temp, cell, state, top_mv, bottom_mv, seed=None, ne
     return post.state_search(folder / "confirm.txt", state, resolution_mv)
 
 
-# a first pass on every sixth point of the grid's coarse part and every fifth of its fine part, with a fifth
+# a first pass on every third point of the grid's coarse part and every fifth of its fine part, with a fifth
 # of the sweep points: it only has to bracket the crossing, which the fine passes then run as sign-off does
 COARSE_DRV = {"drv_coarse_step_mv": 60, "drv_step_mv": 50, "drv_points": 20}
 FINE_PASSES = 4
