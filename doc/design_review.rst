@@ -37,8 +37,9 @@ in ``signoff/pending``.
        are judged in every sign-off run at 15 corners. ``garvis report``
        computes the strict gap from the run's values into
        ``runs/bitcell_gap.md``, tested by ``test_strict_gap_of_the_two_dies``
-       in both orders (-40 mV). open: the strict gap at ss_125 is under
-       30 mV (``garvis:study:strict_gap``).
+       in both orders (-40 mV). On the hand-picked cell the strict gap at
+       ss_125 was 22.99 mV. On the searched cell it is met at every corner,
+       at least 199.21 mV (fs_125), in the ``.ci/run`` of commit 0dac83e.
    * - 2
      - With the default ``gmin`` of 1e-12 S a cell at ss_m40 did not hold at
        any supply, and its search returned the top of the bracket.
@@ -528,7 +529,61 @@ The size search
 where the hand-picked cell was PD 0.55/0.15, AX 0.42/0.15 and PU 0.42/0.15 um,
 7.38 um2. ``runs/size_search.md`` holds every candidate it scored, and
 ``design/sizing.toml`` the chosen figures. The search is described in the
-README, section Sizer.
+README, section Sizer. Run again from its own sizes at commit 1d329c2, it
+chose the same cell.
+
+Sign-off on the extracted cells meets every row with the new sizes. The worst
+corner of each searched row in the sign-off step of ``.ci/run`` on a clean
+clone of commit 0dac83e:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Row
+     - Limit
+     - Worst, extracted
+     - Worst, search on the schematic
+     - Margin, extracted
+   * - Hold SNM
+     - at least 250 mV
+     - 666.15 mV, sf_125
+     - 631.93 mV, sf_125
+     - 166%
+   * - Read SNM
+     - at least 100 mV
+     - 287.40 mV, sf_125
+     - 276.02 mV, sf_125
+     - 187%
+   * - Write trip
+     - at least 300 mV
+     - 586.01 mV, fs_125
+     - 567.55 mV, fs_125
+     - 95%
+   * - DRV, worst of 50 at tt_27
+     - at most 350 mV
+     - 274.65 mV, sample 1
+     - 288.48 mV, seed 47
+     - 21.5%
+   * - Area
+     - at most 8 um2
+     - 7.9344 um2
+     - 7.9344 um2
+     - 0.8%
+
+The extracted DRV samples are not the schematic's: a seed draws each
+device's mismatch in netlist order, and the extracted cell lists its devices
+in another order, so the two worst samples come from different draws. The
+array tails, on the schematic at 50 seeds, are 148.17 mV for read SNM at
+sf_125 and 417.76 mV for write trip at fs_125, against 91 and 290 mV that a
+study outside the project gave for the hand-picked sizes. The gap rows hold
+at every corner, at least 210.63 mV in a sample and 191.94 mV at the mean less
+3 sigma (both fs_125), and the strict gap is at least 199.21 mV
+(``runs/bitcell_gap.md``). The header fault is caught, and the canary step now
+reaches 13.67 mV at ss_125, its narrowest corner. ``runs/agreement.md``, made
+again on the searched cells, has all 101 comparisons within their limits: at
+most 1.98 mV for the bitcell (ss_m40 without mismatch, against 2 mV), 1.71 mV
+between the canary netlists and 1.50 mV against the second method.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ packages of `pyproject.toml`):
 
     make signoff     # build netlists, layouts and benches from design/sizing.toml, then signoff run signoff/bitcell.toml
     make test        # the unit tests and one ngspice case of each retention comparison
-    make agreement   # every retention comparison at three corners into runs/agreement.md (its ss_m40 second-method runs take 15 to 25 minutes a cell)
+    make agreement   # every retention comparison at three corners into runs/agreement.md (about 12 minutes on 7 workers)
     make size        # the size search: writes design/sizing.toml and runs/size_search.md (about 10 minutes on 8 cores)
     make characterise  # hold, read, write and drv at the 15 corners and drv's 50 samples into runs/characterisation.md
     make benchmark   # garvis characterise against signoff sim on the same benches into runs/benchmark.md

@@ -37,6 +37,29 @@ The CPU of the benches is the sum of each run's time from its deck to its log in
 sign-off, one ngspice thread a run with eight running at once; the rest of the step's CPU, 354 s,
 is the extraction, DRC, LVS and LEF checks and the post scripts.
 
+## The searched cell, commit 0dac83e
+
+`bash .ci/run` on a clean clone of commit 0dac83e beside a copy of the shared folder, with CI=true
+and an empty HOME, on the same 8-core machine with nothing else running, took 17 min 46 s of wall
+time and 77 min of CPU time. The sign-off step now also runs the pull-down fault, and the test step
+holds 318 tests.
+
+| Step | Wall on 8 cores | CPU | Projected on 2 cores |
+|---|---|---|---|
+| install | 46 s | 44 s | 46 s |
+| build | 3 s | 3 s | 3 s |
+| test | 2 min 44 s | 2 min 47 s | 2 min 44 s |
+| sign-off | 14 min 12 s | 73 min 43 s | 36 min 52 s |
+| of which the faults check (header dropped, pull-down shrink) | 6 min 20 s | | |
+| gap report | 0.3 s | 0.3 s | 0.3 s |
+| total | 17 min 46 s | 77 min | about 40 min |
+
+Run one at a time, 45 `gap` decks of this sign-off step, samples 1 to 3 at each corner, took
+2.13 s on average, against 2.02 s on the hand-picked cell: tt_27 1.55 s, tt_m40 1.79 s, tt_125
+1.98 s, ss_27 1.83 s, ss_m40 5.05 s, ss_125 2.10 s, ff_27 1.68 s, ff_m40 1.85 s, ff_125 1.84 s,
+sf_27 1.49 s, sf_m40 3.21 s, sf_125 2.00 s, fs_27 1.92 s, fs_m40 1.54 s, fs_125 2.12 s. The tables
+below are of commit bc8a25d and the hand-picked cell.
+
 ## One run of each sign-off bench
 
 | Bench | Mean a run in CI | Longest run in CI |
@@ -64,7 +87,7 @@ sf_27 1.98 s, sf_m40 2.57 s, sf_125 1.86 s, fs_27 1.72 s, fs_m40 2.21 s, fs_125 
 
 `make agreement` (every retention comparison at tt_27, ss_m40 and fs_125) is not run in CI. Its
 second method settles each cell for 1e5 s with the former tolerances, and at ss_m40 one such search
-in the cells of bench `gap` takes 15 to 25 minutes. The committed `runs/agreement.md` comes from a
-run at commit f837895 with eight workers, which took 33 minutes: it kept the finished runs whose
-decks were unchanged, by the digest that `garvis.agreement` keeps beside each run's figures, and
-reran the others, every `gap` and `canary` run among them.
+in the cells of bench `gap` took 15 to 25 minutes on the hand-picked cell and up to 7.1 minutes on
+the searched one. The committed `runs/agreement.md` comes from a run at commit ef25aff with seven
+workers on the searched cells, which took 12 min 19 s; every run was new, since the digest that
+`garvis.agreement` keeps beside each run's figures covers the cell netlists.
