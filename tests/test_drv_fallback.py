@@ -1,8 +1,5 @@
-import os
-import shutil
 from pathlib import Path
 
-import pytest
 
 from garvis import benches, design, runner, spice
 
@@ -29,12 +26,8 @@ def test_drv_voltage_sources_drive_only_controls():
         assert card[1] in controls and card[1] not in driven, card
 
 
-def test_drv_converges_directly_at_ss_m40_120_mv(tmp_path):
+def test_drv_converges_directly_at_ss_m40_120_mv(tmp_path, kit):
     # the grid cut to the one supply whose forward sweep fell back to a transient operating point
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     deck = runner.deck("drv", "ss", -40, sizing=SIZING, root=ROOT, drv_top_mv=120, drv_bottom_mv=120)
     log = spice.run(deck, tmp_path)
 

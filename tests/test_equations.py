@@ -1,7 +1,5 @@
 import dataclasses
-import os
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -16,13 +14,6 @@ SWAPPED = dataclasses.replace(SIZING, pd=SIZING.ax, ax=SIZING.pd)
 WIDER = dataclasses.replace(SIZING, pd=design.Device(0.8, 0.15), ax=design.Device(0.45, 0.15),
                             pu=design.Device(0.6, 0.15))
 NFET, PFET = devices.MODELS
-
-
-def require_kit():
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
 
 
 def on_currents_ua(folder, corner, parts):
@@ -43,9 +34,8 @@ def on_currents_ua(folder, corner, parts):
 
 
 @pytest.fixture(scope="module")
-def on_ua(tmp_path_factory):
+def on_ua(tmp_path_factory, kit):
     """On-currents at tt_27 of each candidate's PD and AX as nfets, and its PU and AX as pfets."""
-    require_kit()
     candidates = {"today": SIZING, "wider": WIDER}
     parts = [(model, size.w, size.l) for sizing in candidates.values()
              for model, size in ((NFET, sizing.pd), (NFET, sizing.ax), (PFET, sizing.pu), (PFET, sizing.ax))]
@@ -55,10 +45,9 @@ def on_ua(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def bench(tmp_path_factory, kit):
     """Figures of a bench for a candidate at a corner, each run once; the candidate's cells are
     written into a root of their own."""
-    require_kit()
     found = {}
 
     def run(name, corner, sizing=SIZING):

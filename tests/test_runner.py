@@ -1,5 +1,3 @@
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -8,14 +6,6 @@ from garvis import benches, design, runner, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = design.load(ROOT / "design" / "sizing.toml")
-
-
-@pytest.fixture
-def kit():
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
 
 
 # batch runs
