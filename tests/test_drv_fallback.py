@@ -1,6 +1,5 @@
 from pathlib import Path
 
-
 from garvis import benches, design, runner, spice
 
 ROOT = Path(__file__).resolve().parents[1]
