@@ -31,7 +31,7 @@ benches: $(PYTHON)
 extracted: netlists layouts
 	$(SIGNOFF) extract signoff/bitcell.toml garvis_bitcell garvis_canary
 
-# every retention comparison at tt_27, ss_m40 and fs_125; takes about an hour on 6 cores
+# every retention comparison at tt_27, ss_m40, sf_125 and fs_125
 WORKERS ?= 2
 agreement: extracted benches
 	$(PYTHON) -m garvis.agreement --workers $(WORKERS) --out build/agreement --report runs/agreement.md

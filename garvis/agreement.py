@@ -11,7 +11,9 @@ from pathlib import Path
 
 from . import benches, design, measure, post, runner
 
-CORNERS = (("tt", 27), ("ss", -40), ("fs", 125))
+# the kit's sf corner is the fast NMOS one (its nfet vth0 27 mV lower, its pfet's 37 mV higher in
+# magnitude), and fs_125 is where a held-state rule once read a canary 200 mV wrong
+CORNERS = (("tt", 27), ("ss", -40), ("sf", 125), ("fs", 125))
 SEEDS = (None, 2, 8)
 BITCELL_MV = 2.0
 CANARY_MV = 3.0

@@ -13,7 +13,7 @@ packages of `pyproject.toml`):
 
     make signoff     # build netlists, layouts and benches from design/sizing.toml, then signoff run signoff/bitcell.toml
     make test        # the unit tests and one ngspice case of each retention comparison
-    make agreement   # every retention comparison at three corners into runs/agreement.md (about 12 minutes on 7 workers)
+    make agreement   # every retention comparison at four corners into runs/agreement.md
     make size        # the size search: writes design/sizing.toml and runs/size_search.md (about 10 minutes on 8 cores)
     make characterise  # hold, read, write and drv at the 15 corners and drv's 50 samples into runs/characterisation.md
     make benchmark   # garvis characterise against signoff sim on the same benches into runs/benchmark.md
@@ -39,7 +39,7 @@ the registry, so none was replaced.
 | `garvis/devices.py`, `garvis/device_parameters.csv` | alpha-power fits of single nfet_01v8 and pfet_01v8 devices at each corner, and the generated table |
 | `garvis/equations.py` | hand equations: cell, pull-up and access ratios, read disturb voltage, write trip estimate |
 | `garvis/characterise.py`, `garvis/size.py` | `garvis characterise` and `garvis size`, the benches over corners and seeds in parallel, and the size search |
-| `garvis/agreement.py` | `make agreement`: each retention figure against a second method at tt_27, ss_m40 and fs_125 |
+| `garvis/agreement.py` | `make agreement`: each retention figure against a second method at tt_27, ss_m40, sf_125 and fs_125 |
 | `garvis/report.py` | `garvis report`: the strict DRV gap from sign-off's values file |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
@@ -95,3 +95,7 @@ smallest margin. The sizer renders the sign-off templates with its own header: 5
 steps, a 50 ps write transient step, and bench `drv` as a coarse pass and a pass on the sign-off
 grid around the first crossing, which gives the whole grid's figure. `make benchmark` compares
 these runs with `signoff sim` on the same benches.
+
+Note that in the kit's corner files sf is the fast NMOS, slow PMOS corner (the nfet's vth0 27 mV
+lower, the pfet's 37 mV higher in magnitude) and fs the reverse, so read SNM is worst at sf_125
+and write trip at fs_125.
