@@ -581,9 +581,11 @@ at every corner, at least 210.63 mV in a sample and 191.94 mV at the mean less
 3 sigma (both fs_125), and the strict gap is at least 199.21 mV
 (``runs/bitcell_gap.md``). The header fault is caught, and the canary step now
 reaches 13.67 mV at ss_125, its narrowest corner. ``runs/agreement.md``, made
-again on the searched cells, has all 101 comparisons within their limits: at
-most 1.98 mV for the bitcell (ss_m40 without mismatch, against 2 mV), 1.71 mV
-between the canary netlists and 1.50 mV against the second method.
+again on the searched cells, now also covers sf_125, which in the kit's corner
+files is the fast NMOS corner (the nfet's vth0 27 mV lower). All 133
+comparisons are within their limits: at most 1.98 mV for the bitcell (ss_m40
+without mismatch, against 2 mV), 1.71 mV between the canary netlists and
+1.50 mV against the second method, and at most 1.45 mV at sf_125.
 
 .. list-table::
    :header-rows: 1

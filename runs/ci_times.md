@@ -88,6 +88,8 @@ sf_27 1.98 s, sf_m40 2.57 s, sf_125 1.86 s, fs_27 1.72 s, fs_m40 2.21 s, fs_125 
 `make agreement` (every retention comparison at tt_27, ss_m40, sf_125 and fs_125) is not run in CI. Its
 second method settles each cell for 1e5 s with the former tolerances, and at ss_m40 one such search
 in the cells of bench `gap` took 15 to 25 minutes on the hand-picked cell and up to 7.1 minutes on
-the searched one. The committed `runs/agreement.md` comes from a run at commit ef25aff with seven
-workers on the searched cells, which took 12 min 19 s; every run was new, since the digest that
-`garvis.agreement` keeps beside each run's figures covers the cell netlists.
+the searched one. On the searched cells, the three corners tt_27, ss_m40 and fs_125 took 12 min 19 s with seven
+workers at commit ef25aff, every run new, since the digest that `garvis.agreement` keeps beside each
+run's figures covers the cell netlists. Adding sf_125 took 3 min 14 s more with five workers, the
+other corners' figures being kept by that digest. The committed `runs/agreement.md` is the
+matrix regenerated from those figures at commit 9d3e0c4.
