@@ -53,7 +53,7 @@ gap-report:
 characterise: netlists
 	$(PYTHON) -m garvis characterise
 
-# searches the device sizes and writes design/sizing.toml and runs/size_search.md; about 15 minutes on 8 cores
+# searches the device sizes and writes design/sizing.toml and runs/size_search.md; about 7 minutes on 8 cores
 size: $(PYTHON)
 	$(PYTHON) -m garvis size
 

@@ -14,7 +14,7 @@ packages of `pyproject.toml`):
     make signoff     # build netlists, layouts and benches from design/sizing.toml, then signoff run signoff/bitcell.toml
     make test        # the unit tests and one ngspice case of each retention comparison
     make agreement   # every retention comparison at four corners into runs/agreement.md
-    make size        # the size search: writes design/sizing.toml and runs/size_search.md (about 10 minutes on 8 cores)
+    make size        # the size search: writes design/sizing.toml and runs/size_search.md (about 7 minutes on 8 cores)
     make characterise  # hold, read, write and drv at the 15 corners and drv's 50 samples into runs/characterisation.md
     make benchmark   # garvis characterise against signoff sim on the same benches into runs/benchmark.md
 
