@@ -5,7 +5,7 @@ CELLS = garvis_bitcell garvis_canary garvis_tap
 # post scripts call python3, which must be the one with the package installed
 SIGNOFF = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all netlists layouts benches extracted lock signoff test gap-report agreement characterise size benchmark clean
+.PHONY: all netlists layouts benches extracted lock signoff test gap-report agreement characterise size benchmark mc2000 clean
 all: netlists layouts benches
 
 $(PYTHON): pyproject.toml
@@ -60,6 +60,11 @@ size: $(PYTHON)
 # garvis characterise against signoff sim on the same benches, into runs/benchmark.md
 benchmark: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) runs/benchmark.py
+
+# 2000 fixed-seed DRV samples at tt_27 and at the highest corner on the extracted bitcell; restartable, about
+# half an hour on 8 cores
+mc2000: extracted
+	$(PYTHON) -m garvis.montecarlo
 
 test: extracted benches
 	$(PYTHON) -m pytest -q

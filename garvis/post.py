@@ -35,22 +35,29 @@ def write(folder, supply):
 FLAT_MV = 0.5
 
 
-def drv_margins(folder, grid_mv=None):
-    """Supplies and signed hold SNMs, both in mV, from the butterflies the drv deck wrote at each supply,
-    drv_<mV>_q.txt and _qb.txt; grid_mv names the supplies the run had to cover."""
-    supplies, margins = [], []
+def drv_lobes(folder, grid_mv=None):
+    """Supplies in mV and the signed lobes of the butterfly in mV, the '0' state's first, from the files the drv
+    deck wrote at each supply, drv_<mV>_q.txt and _qb.txt; grid_mv names the supplies the run had to cover."""
+    supplies, found = [], []
     for forward in sorted(folder.glob("drv_*_q.txt")):
         tag = forward.name[len("drv_"):-len("_q.txt")]
         try:
             supply_mv = float(tag)
         except ValueError:
             raise measure.MeasureError(f"{forward}: no supply in the file name") from None
-        margins.append(1000 * measure.snm_from_files(forward, folder / f"drv_{tag}_qb.txt"))
+        lobes = measure.lobes(measure.read_vtc(forward), measure.read_vtc(folder / f"drv_{tag}_qb.txt"))
+        found.append(tuple(1000 * lobe for lobe in lobes))
         supplies.append(supply_mv)
     expected = sorted(benches.drv_grid_mv() if grid_mv is None else grid_mv)
     if sorted(supplies) != [float(value) for value in expected]:
         raise measure.MeasureError(f"{folder}: the DRV grid is incomplete, {len(supplies)} of {len(expected)} supplies")
-    return supplies, margins
+    return supplies, found
+
+
+def drv_margins(folder, grid_mv=None):
+    """Supplies and signed hold SNMs, the smaller lobe, both in mV."""
+    supplies, found = drv_lobes(folder, grid_mv)
+    return supplies, [min(lobes) for lobes in found]
 
 
 def drv(folder, grid_mv=None):

@@ -113,47 +113,100 @@ COARSE_DRV = {"drv_coarse_step_mv": 60, "drv_step_mv": 50, "drv_points": 20}
 FINE_PASSES = 4
 
 
+# tops of the coarse pass, from the sign-off grid's up: a sample at fs_125 can hold past 800 mV, and the grid
+# goes on in its 20 mV steps above
+DRV_TOPS_MV = (800, 1100, 1400, 1800)
+
+
+class _Passes:
+    """Runs of the drv deck for one cell at one corner, each in a folder of its own; exact holds the lobes of
+    every supply that a run at the sign-off sweep resolution measured."""
+
+    def __init__(self, folder, process, temp, seed, netlist, sizing, root, timeout, variables):
+        self.folder = folder
+        self.arguments = (process, temp, seed, netlist, sizing, root, timeout, variables)
+        self.exact = {}
+        self.count = 0
+
+    def coarse(self, top_mv):
+        return _drv_pass(self.folder / f"coarse_{top_mv}", {**COARSE_DRV, "drv_top_mv": top_mv}, *self.arguments)
+
+    def fine(self, top_mv, bottom_mv):
+        self.count += 1
+        grid = {"drv_top_mv": int(top_mv), "drv_bottom_mv": int(bottom_mv)}
+        self.exact.update(_drv_pass(self.folder / f"fine{self.count}", grid, *self.arguments))
+
+
+def _bracketed(passes, coarse, grid, margin, what):
+    """The first crossing from the top of margin(lobes), from every grid point around it at the sign-off
+    resolution. A coarse point that a fine run contradicts moves the bracket, at most FINE_PASSES times."""
+    for count in range(FINE_PASSES + 1):
+        found = {supply: margin(lobes) for supply, lobes in {**coarse, **passes.exact}.items()}
+        pairs = sorted(found.items(), reverse=True)
+        try:
+            figure = measure.drv(list(found), list(found.values()), flat=post.FLAT_MV)
+        except measure.MeasureError as error:
+            raise RunError(f"{what}: {error}, see {passes.folder}") from None
+        lower = next(index for index, (_, value) in enumerate(pairs) if value <= 0)
+        upper_mv, lower_mv = pairs[lower - 1][0], pairs[lower][0]
+        top_mv = grid[max(0, grid.index(upper_mv) - 1)]
+        if all(supply in passes.exact for supply in grid if lower_mv <= supply <= top_mv):
+            return figure
+        if count < FINE_PASSES:
+            passes.fine(top_mv, lower_mv)
+    raise RunError(f"{what}: the crossing moved in each of {FINE_PASSES} fine passes, see {passes.folder}")
+
+
 def bracketed_drv(folder, process, temp, seed=None, netlist="schematic", sizing=None, root=".", timeout=7200,
                   **variables):
     """Bench drv's figure from a coarse run of its deck and fine runs of the sign-off grid around the crossing.
 
     The fine runs cover every grid point from the one above the first crossing's upper point down to its lower
-    point, so the interpolation sees the same points as a run of the whole grid. A coarse point that a fine
-    run contradicts moves the bracket, and the passes go on until it holds, at most FINE_PASSES of them.
+    point, so the interpolation sees the same points as a run of the whole grid.
     """
-    folder = fresh(folder)
-    grid = benches.drv_grid_mv()
-    coarse = _drv_pass(folder / "coarse", COARSE_DRV, process, temp, seed, netlist, sizing, root, timeout, variables)
-    exact = {}
-    for count in range(FINE_PASSES + 1):
-        found = {**coarse, **exact}
-        pairs = sorted(found.items(), reverse=True)
-        try:
-            measure.drv(list(found), list(found.values()), flat=post.FLAT_MV)
-        except measure.MeasureError as error:
-            raise RunError(f"drv: {error}, see {folder / 'coarse' / 'run.log'}") from None
-        lower = next(index for index, (_, margin) in enumerate(pairs) if margin <= 0)
-        upper_mv, lower_mv = pairs[lower - 1][0], pairs[lower][0]
-        top_mv = grid[max(0, grid.index(upper_mv) - 1)]
-        needed = [supply for supply in grid if lower_mv <= supply <= top_mv]
-        if all(supply in exact for supply in needed):
-            return {"drv_mv": measure.drv(list(found), list(found.values()), flat=post.FLAT_MV)}
-        if count == FINE_PASSES:
+    passes = _Passes(fresh(folder), process, temp, seed, netlist, sizing, root, timeout, variables)
+    coarse = passes.coarse(DRV_TOPS_MV[0])
+    return {"drv_mv": _bracketed(passes, coarse, benches.drv_grid_mv(), min, "drv")}
+
+
+def bracketed_states(folder, process, temp, seed=None, netlist="schematic", sizing=None, root=".", timeout=7200,
+                     tops_mv=DRV_TOPS_MV, **variables):
+    """Each written state's DRV, where its own lobe of the butterfly closes, by the method of bracketed_drv.
+
+    The coarse pass starts higher, up to the last of tops_mv, until both lobes are open at its top. A state
+    still open at the grid's foot is given the foot, and is named in held_at_bottom.
+    """
+    passes = _Passes(fresh(folder), process, temp, seed, netlist, sizing, root, timeout, variables)
+    for top_mv in tops_mv:
+        coarse = passes.coarse(top_mv)
+        if min(coarse[float(top_mv)]) > 0:
             break
-        fine = {"drv_top_mv": int(top_mv), "drv_bottom_mv": int(lower_mv)}
-        exact.update(_drv_pass(folder / f"fine{count + 1}", fine, process, temp, seed, netlist, sizing, root, timeout,
-                               variables))
-    raise RunError(f"drv: the crossing moved in each of {FINE_PASSES} fine passes, see {folder}")
+    else:
+        raise RunError(f"drv: a lobe is still closed at {tops_mv[-1]} mV, see {passes.folder}")
+    grid = benches.drv_grid_mv(drv_top_mv=top_mv)
+    bottom_mv = float(grid[-1])
+    states, held = [], []
+    for state in (0, 1):
+        # the state a cell's mismatch favours can stay open down to the grid's foot; it sets no DRV
+        if all(lobes[state] > 0 for lobes in {**coarse, **passes.exact}.values()):
+            states.append(bottom_mv)
+            held.append(state)
+            continue
+        states.append(_bracketed(passes, coarse, grid, lambda lobes, state=state: lobes[state], f"state {state}"))
+    if len(held) == 2:
+        raise RunError(f"drv: both lobes are open down to {bottom_mv:g} mV, see {passes.folder}")
+    return {"state0_mv": states[0], "state1_mv": states[1], "drv_mv": max(states), "top_mv": top_mv,
+            "held_at_bottom": held}
 
 
 def _drv_pass(folder, grid, process, temp, seed, netlist, sizing, root, timeout, variables):
-    """Signed SNM in mV by supply in mV, from one run of the drv deck on the given grid."""
+    """Signed lobes in mV, the '0' state's first, by supply in mV, from one run of the drv deck on the grid."""
     text = deck("drv", process, temp, seed, netlist, sizing, root=root, **variables, **grid)
     folder.mkdir(parents=True)
     (folder / "conditions.toml").write_text(conditions("drv", process, temp, seed, netlist, {**variables, **grid}))
     spice.run(text, folder, timeout=timeout)
     try:
-        supplies, margins = post.drv_margins(folder, benches.drv_grid_mv(**grid))
+        supplies, lobes = post.drv_lobes(folder, benches.drv_grid_mv(**grid))
     except measure.MeasureError as error:
         raise RunError(f"drv: {error}, see {folder / 'run.log'}") from None
-    return dict(zip(supplies, margins))
+    return dict(zip(supplies, lobes))

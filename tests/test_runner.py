@@ -74,7 +74,8 @@ def passes(monkeypatch):
         def fake(folder, grid, *arguments):
             calls.append(grid)
             points = grid.get("drv_points", benches.SETTINGS["drv_points"])
-            return {float(supply): margin(supply, points) for supply in benches.drv_grid_mv(**grid)}
+            return {float(supply): (margin(supply, points), margin(supply, points) + 50.0)
+                    for supply in benches.drv_grid_mv(**grid)}
         monkeypatch.setattr(runner, "_drv_pass", fake)
         return calls
     return install
@@ -115,3 +116,55 @@ def test_the_bracketed_drv_equals_the_whole_grid_at_fs_125(tmp_path, kit):
     whole = runner.simulate("drv", tmp_path / "whole", "fs", 125, seed=3, root=ROOT)
 
     assert bracketed["drv_mv"] == pytest.approx(whole["drv_mv"], abs=1e-6)
+
+
+# each written state's DRV
+
+@pytest.fixture
+def lobes(monkeypatch):
+    def install(zero0_mv, zero1_mv):
+        def fake(folder, grid, *arguments):
+            return {float(supply): (supply - zero0_mv, supply - zero1_mv) for supply in benches.drv_grid_mv(**grid)}
+        monkeypatch.setattr(runner, "_drv_pass", fake)
+    return install
+
+
+@pytest.mark.parametrize("zeros", [(243.0, 181.0), (181.0, 243.0)])
+def test_each_state_gets_its_own_crossing_and_the_higher_is_the_drv(tmp_path, lobes, zeros):
+    lobes(*zeros)
+    figures = runner.bracketed_states(tmp_path / "run", "tt", 27)
+
+    assert (figures["state0_mv"], figures["state1_mv"]) == pytest.approx(zeros)
+    assert figures["drv_mv"] == pytest.approx(243.0)
+
+
+def test_a_cell_that_holds_past_800_mv_moves_the_top(tmp_path, lobes):
+    lobes(912.0, 300.0)
+    figures = runner.bracketed_states(tmp_path / "run", "fs", 125)
+
+    assert figures["drv_mv"] == pytest.approx(912.0)
+    assert figures["top_mv"] == 1100
+
+
+def test_a_lobe_still_closed_at_the_last_top_fails(tmp_path, lobes):
+    lobes(1900.0, 300.0)
+    with pytest.raises(runner.RunError, match="still closed at 1800 mV"):
+        runner.bracketed_states(tmp_path / "run", "fs", 125)
+
+
+def test_the_states_match_bench_drv_at_fs_125(tmp_path, kit):
+    states = runner.bracketed_states(tmp_path / "states", "fs", 125, seed=7, root=ROOT)
+    whole = runner.simulate("drv", tmp_path / "whole", "fs", 125, seed=7, root=ROOT)
+
+    assert states["drv_mv"] == pytest.approx(whole["drv_mv"], abs=0.01)
+    assert min(states["state0_mv"], states["state1_mv"]) < states["drv_mv"]
+
+
+def test_a_state_open_down_to_the_foot_is_given_the_foot(tmp_path, lobes):
+    lobes(243.0, -100.0)
+    figures = runner.bracketed_states(tmp_path / "run", "tt", 27)
+
+    assert (figures["state0_mv"], figures["state1_mv"], figures["held_at_bottom"]) == (pytest.approx(243.0), 50.0, [1])
+    lobes(-100.0, -120.0)
+    with pytest.raises(runner.RunError, match="both lobes are open down to 50 mV"):
+        runner.bracketed_states(tmp_path / "run", "tt", 27)
