@@ -88,8 +88,12 @@ def snm(forward, reverse):
     return min(lobes(forward, reverse))
 
 
+def lobes_from_files(forward_path, reverse_path):
+    return lobes(read_vtc(forward_path), read_vtc(reverse_path))
+
+
 def snm_from_files(forward_path, reverse_path):
-    return snm(read_vtc(forward_path), read_vtc(reverse_path))
+    return min(lobes_from_files(forward_path, reverse_path))
 
 
 def search_result(records, resolution):

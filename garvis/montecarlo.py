@@ -81,8 +81,12 @@ def finished(folder):
 
 
 def run_corner(corner, seeds, folder, references, workers, root=".", progress=print):
-    """Every seed's row; a finished sample is read back, a failed one stops the run with its seed and log."""
+    """Every seed's row and the wall time of all the runs that made them, summed over restarts; a finished
+    sample is read back, and a failed one stops the run with its seed and log."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    timing = folder / "timing.json"
+    before = json.loads(timing.read_text())["seconds"] if timing.is_file() else 0.0
     rows = {}
     missing = []
     for seed in seeds:
@@ -105,7 +109,9 @@ def run_corner(corner, seeds, folder, references, workers, root=".", progress=pr
                 raise
             if done % max(1, len(missing) // 20) == 0 or done == len(missing):
                 progress(f"{corner.name}: {done} of {len(missing)} run in {time.monotonic() - started:.0f} s")
-    return [rows[seed] for seed in seeds]
+    seconds = before + (time.monotonic() - started if missing else 0.0)
+    timing.write_text(json.dumps({"seconds": seconds}))
+    return [rows[seed] for seed in seeds], seconds
 
 
 def highest_nominal_corner(limits, folder, workers, root="."):
@@ -190,6 +196,8 @@ def report(rows_by_corner, nominal_mv, seconds_by_corner, command, commit, pictu
                      f"{found['worst']:.2f} (seed {worst_seed}) | "
                      + " | ".join(f"{found[f'p{percent:g}']:.2f}" for percent in PERCENTS)
                      + f" | {seconds_by_corner[corner] / 60:.1f} min |")
+    lines += ["", "The wall time is that of the runs that made the samples, summed over restarts, on "
+              f"{os.cpu_count()} cores."]
     lines.append("")
     for corner, rows in rows_by_corner.items():
         held = sum(1 for row in rows if row["held_at_bottom"])
@@ -210,6 +218,8 @@ def main(argv=None):
     parser.add_argument("--limits", default=spec.LIMITS)
     arguments = parser.parse_args(argv)
     command = f"make mc2000 (python -m garvis.montecarlo --samples {arguments.samples})"
+    from .cli import _commit
+    commit = _commit()
     folder = Path(arguments.folder)
     try:
         limits = spec.load(arguments.limits)
@@ -218,16 +228,12 @@ def main(argv=None):
         print(f"highest DRV without mismatch: {highest}, {nominal[highest]:.2f} mV")
         rows_by_corner, seconds = {}, {}
         for name in dict.fromkeys(limits.row("drv_mc").corners + (highest,)):
-            corner = limits.corner(name)
-            started = time.monotonic()
-            rows_by_corner[name] = run_corner(corner, list(range(1, arguments.samples + 1)), folder / name,
-                                              references_mv(nominal[name]), arguments.workers)
-            seconds[name] = time.monotonic() - started
+            rows_by_corner[name], seconds[name] = run_corner(
+                limits.corner(name), list(range(1, arguments.samples + 1)), folder / name,
+                references_mv(nominal[name]), arguments.workers)
     except (spec.SpecError, runner.RunError, MonteCarloError) as error:
         print(f"garvis.montecarlo: {error}", file=sys.stderr)
         return 1
-    from .cli import _commit
-    commit = _commit()
     Path(arguments.csv).write_text(csv_text([row for rows in rows_by_corner.values() for row in rows]))
     Path(arguments.picture).write_text(histogram_svg(rows_by_corner))
     Path(arguments.report).write_text(report(rows_by_corner, nominal, seconds, command, commit, arguments.picture))

@@ -45,7 +45,7 @@ def drv_lobes(folder, grid_mv=None):
             supply_mv = float(tag)
         except ValueError:
             raise measure.MeasureError(f"{forward}: no supply in the file name") from None
-        lobes = measure.lobes(measure.read_vtc(forward), measure.read_vtc(folder / f"drv_{tag}_qb.txt"))
+        lobes = measure.lobes_from_files(forward, folder / f"drv_{tag}_qb.txt")
         found.append(tuple(1000 * lobe for lobe in lobes))
         supplies.append(supply_mv)
     expected = sorted(benches.drv_grid_mv() if grid_mv is None else grid_mv)

@@ -198,14 +198,14 @@ def drv_grid(folder, skip=()):
             (folder / f"drv_{supply}_{side}.txt").write_text("")
 
 
-def snm_rising_from_195_mv(forward, reverse):
+def lobes_closing_at_195_and_160_mv(forward, reverse):
     supply = float(forward.name.split("_")[1])
-    return (supply - 195.0) / 1000
+    return (supply - 195.0) / 1000, (supply - 160.0) / 1000
 
 
 def test_drv_post_prints_the_zero(signoff, capsys, monkeypatch):
     drv_grid(signoff)
-    monkeypatch.setattr(post.measure, "snm_from_files", snm_rising_from_195_mv)
+    monkeypatch.setattr(post.measure, "lobes_from_files", lobes_closing_at_195_and_160_mv)
 
     assert post.main(["drv"]) == 0
     assert capsys.readouterr().out == "drv_mv = 195.00\n"
@@ -213,7 +213,7 @@ def test_drv_post_prints_the_zero(signoff, capsys, monkeypatch):
 
 def test_drv_post_with_a_missing_supply(signoff, capsys, monkeypatch):
     drv_grid(signoff, skip=(300,))
-    monkeypatch.setattr(post.measure, "snm_from_files", snm_rising_from_195_mv)
+    monkeypatch.setattr(post.measure, "lobes_from_files", lobes_closing_at_195_and_160_mv)
 
     assert post.main(["drv"]) == 1
     assert capsys.readouterr().out == ""
