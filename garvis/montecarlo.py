@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, runner, spec
+from . import drvmodel, runner, spec
 
 SAMPLES = 2000
 NETLIST = "extracted"       # the netlist of sign-off's drv bench at the drv_mc row's corner
@@ -80,13 +80,13 @@ def finished(folder):
     return row
 
 
-def run_corner(corner, seeds, folder, references, workers, root=".", progress=print):
-    """Every seed's row and the wall time of all the runs that made them, summed over restarts; a finished
-    sample is read back, and a failed one stops the run with its seed and log."""
+def run_corner(corner, seeds, folder, references, workers, root=".", progress=print, commit="unknown"):
+    """Every seed's row, and the wall time of the runs that made them summed over restarts with the commits they
+    ran at; a finished sample is read back, and a failed one stops the run with its seed and log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     timing = folder / "timing.json"
-    before = json.loads(timing.read_text())["seconds"] if timing.is_file() else 0.0
+    record = json.loads(timing.read_text()) if timing.is_file() else {"seconds": 0.0, "commits": []}
     rows = {}
     missing = []
     for seed in seeds:
@@ -109,9 +109,11 @@ def run_corner(corner, seeds, folder, references, workers, root=".", progress=pr
                 raise
             if done % max(1, len(missing) // 20) == 0 or done == len(missing):
                 progress(f"{corner.name}: {done} of {len(missing)} run in {time.monotonic() - started:.0f} s")
-    seconds = before + (time.monotonic() - started if missing else 0.0)
-    timing.write_text(json.dumps({"seconds": seconds}))
-    return [rows[seed] for seed in seeds], seconds
+    if missing:
+        record["seconds"] += time.monotonic() - started
+        record["commits"] = list(dict.fromkeys(record.get("commits", []) + [commit]))
+        timing.write_text(json.dumps(record))
+    return [rows[seed] for seed in seeds], record
 
 
 def highest_nominal_corner(limits, folder, workers, root="."):
@@ -178,14 +180,15 @@ def histogram_svg(rows_by_corner, bin_mv=10, width=640, height=320):
     return "\n".join(parts) + "\n"
 
 
-def report(rows_by_corner, nominal_mv, seconds_by_corner, command, commit, picture):
+def report(rows_by_corner, nominal_mv, timings, command, csv_path, picture):
+    made = sorted({commit for timing in timings.values() for commit in timing.get("commits", [])})
     lines = ["# DRV over 2000 Monte Carlo samples", "",
-             f"Made by `{command}` at commit {commit}: bench drv's deck on the extracted bitcell, as sign-off's drv "
-             "bench runs it, at tt_27 and at the corner with the highest DRV without mismatch, seeds 1 to "
-             f"{max(len(rows) for rows in rows_by_corner.values())}. Each state's DRV is where its own lobe of the "
-             "butterfly closes, found on the sign-off grid around the crossing; the DRV is the higher of the two. "
-             f"The samples are in `runs/drv_mc2000.csv`, and the histogram is `{picture}`, both written by "
-             "`garvis/montecarlo.py`.", "",
+             f"Made by `{command}` from samples run at commit {', '.join(made) or 'not recorded'}: bench drv's deck "
+             "on the extracted bitcell, as sign-off's drv bench runs it, at tt_27 and at the corner with the highest "
+             f"DRV without mismatch, seeds 1 to {max(len(rows) for rows in rows_by_corner.values())}. Each state's "
+             "DRV is where its own lobe of the butterfly closes, found on the sign-off grid around the crossing; the "
+             f"DRV is the higher of the two. The samples are in `{csv_path}` and the histogram is `{picture}`, both "
+             "written by `garvis/montecarlo.py`.", "",
              "| corner | DRV without mismatch (mV) | samples | mean (mV) | sigma (mV) | worst (mV) | "
              + " | ".join(f"{percent:g}% (mV)" for percent in PERCENTS) + " | wall time |",
              "|---|---|---|---|---|---|" + "---|" * len(PERCENTS) + "---|"]
@@ -195,16 +198,27 @@ def report(rows_by_corner, nominal_mv, seconds_by_corner, command, commit, pictu
         lines.append(f"| {corner} | {nominal_mv[corner]:.2f} | {len(rows)} | {found['mean']:.2f} | {found['sigma']:.2f} | "
                      f"{found['worst']:.2f} (seed {worst_seed}) | "
                      + " | ".join(f"{found[f'p{percent:g}']:.2f}" for percent in PERCENTS)
-                     + f" | {seconds_by_corner[corner] / 60:.1f} min |")
+                     + f" | {timings[corner]['seconds'] / 60:.1f} min |")
     lines += ["", "The wall time is that of the runs that made the samples, summed over restarts, on "
-              f"{os.cpu_count()} cores."]
-    lines.append("")
+              f"{os.cpu_count()} cores.", ""]
     for corner, rows in rows_by_corner.items():
         held = sum(1 for row in rows if row["held_at_bottom"])
         raised = sum(1 for row in rows if row["top_mv"] > runner.DRV_TOPS_MV[0])
+        above = sum(1 for row in rows if row["drv_mv"] > 500)
         lines.append(f"At {corner}, {held} samples kept one state down to 50 mV, the grid's foot, which is written as "
-                     f"that state's DRV, and {raised} held a state above 800 mV, so their grid was raised.")
-    return "\n".join(lines) + "\n"
+                     f"that state's DRV (a bound, not a figure), {above} lay above 500 mV, and {raised} held a state "
+                     "above 800 mV, so their grid was raised.")
+    return lines
+
+
+def model_lines(csv_path, probability=0.5):
+    """The DRV model fitted at each corner from the written samples, with the time the fits took."""
+    samples = drvmodel.read_samples(csv_path)
+    started = time.perf_counter()
+    models = {corner: drvmodel.fit(found) for corner, found in samples.items()}
+    seconds = time.perf_counter() - started
+    lines = ["#" + line if line.startswith("#") else line for line in drvmodel.report(samples, models, probability)]
+    return [""] + lines + [f"The fits of {len(models)} corners took {1000 * seconds:.1f} ms."]
 
 
 def main(argv=None):
@@ -226,18 +240,20 @@ def main(argv=None):
         runner.netlist_paths(NETLIST)
         highest, nominal = highest_nominal_corner(limits, runner.fresh(folder / "nominal"), arguments.workers)
         print(f"highest DRV without mismatch: {highest}, {nominal[highest]:.2f} mV")
-        rows_by_corner, seconds = {}, {}
+        rows_by_corner, timings = {}, {}
         for name in dict.fromkeys(limits.row("drv_mc").corners + (highest,)):
-            rows_by_corner[name], seconds[name] = run_corner(
+            rows_by_corner[name], timings[name] = run_corner(
                 limits.corner(name), list(range(1, arguments.samples + 1)), folder / name,
-                references_mv(nominal[name]), arguments.workers)
-    except (spec.SpecError, runner.RunError, MonteCarloError) as error:
+                references_mv(nominal[name]), arguments.workers, commit=commit)
+        Path(arguments.csv).write_text(csv_text([row for rows in rows_by_corner.values() for row in rows]))
+        Path(arguments.picture).write_text(histogram_svg(rows_by_corner))
+        lines = report(rows_by_corner, nominal, timings, command, arguments.csv, arguments.picture)
+        lines += model_lines(arguments.csv)
+        Path(arguments.report).write_text("\n".join(lines) + "\n")
+    except (spec.SpecError, runner.RunError, MonteCarloError, drvmodel.DrvModelError, OSError) as error:
         print(f"garvis.montecarlo: {error}", file=sys.stderr)
         return 1
-    Path(arguments.csv).write_text(csv_text([row for rows in rows_by_corner.values() for row in rows]))
-    Path(arguments.picture).write_text(histogram_svg(rows_by_corner))
-    Path(arguments.report).write_text(report(rows_by_corner, nominal, seconds, command, commit, arguments.picture))
-    print(Path(arguments.report).read_text())
+    print("\n".join(lines))
     return 0
 
 

@@ -17,6 +17,7 @@ packages of `pyproject.toml`):
     make size        # the size search: writes design/sizing.toml and runs/size_search.md (about 7 minutes on 8 cores)
     make characterise  # hold, read, write and drv at the 15 corners and drv's 50 samples into runs/characterisation.md
     make benchmark   # garvis characterise against signoff sim on the same benches into runs/benchmark.md
+    make mc2000      # 2000 DRV samples at tt_27 and the highest corner into runs/drv_mc2000.csv and .md; restartable
 
 The project needs these tools on the machine: `signoff`, Magic, Netgen, KLayout and ngspice, with
 the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line
@@ -38,6 +39,7 @@ the registry, so none was replaced.
 | `garvis/spice.py`, `garvis/runner.py` | the sizer's model header, batch ngspice runs through spicelib, and benches run outside sign-off |
 | `garvis/devices.py`, `garvis/device_parameters.csv` | alpha-power fits of single nfet_01v8 and pfet_01v8 devices at each corner, and the generated table |
 | `garvis/equations.py` | hand equations: cell, pull-up and access ratios, read disturb voltage, write trip estimate |
+| `garvis/montecarlo.py`, `garvis/drvmodel.py` | `make mc2000`, each state's DRV over 2000 seeds, and the SNM-based model of the worst DRV of N cells |
 | `garvis/characterise.py`, `garvis/size.py` | `garvis characterise` and `garvis size`, the benches over corners and seeds in parallel, and the size search |
 | `garvis/agreement.py` | `make agreement`: each retention figure against a second method at tt_27, ss_m40, sf_125 and fs_125 |
 | `garvis/report.py` | `garvis report`: the strict DRV gap from sign-off's values file |
