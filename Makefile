@@ -61,8 +61,8 @@ size: $(PYTHON)
 benchmark: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) runs/benchmark.py
 
-# 2000 fixed-seed DRV samples at tt_27 and at the highest corner on the extracted bitcell; restartable, about
-# half an hour on 8 cores
+# 2000 fixed-seed DRV samples at tt_27 and at the highest corner on the extracted bitcell, and the DRV model;
+# restartable, about 25 minutes on 8 cores
 mc2000: extracted
 	$(PYTHON) -m garvis.montecarlo
 

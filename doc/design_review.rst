@@ -244,7 +244,8 @@ Findings 10 and 11 of the plan's third review, and the six failing cases of
 the issue on retention figures, were reproduced on commit de55bb6 and are
 covered as below. Finding 9, and the sign-off half of finding 11, are covered
 in the next section, with the gap rows in sign-off. Finding 13 is covered in the
-section on the size search, and finding 12 belongs to the issue on the canary
+section on the size search, the run that covers finding 10 is in the section on
+the Monte Carlo tail, and finding 12 belongs to the issue on the canary
 configuration.
 
 .. list-table::
@@ -708,3 +709,46 @@ attempts were measured and not taken:
 2. Fine sweeps of 50 points rather than 100: the whole grid at 50 points put
    the nominal DRV at fs_125 at 456.25 mV against 458.26 mV, 2.01 mV off,
    which is outside the 2 mV the benchmark allows.
+
+The Monte Carlo tail
+--------------------
+
+``make mc2000`` runs 2000 fixed seeds of bench ``drv``'s deck on the extracted
+bitcell at tt_27 and at the corner with the highest DRV without mismatch, which
+is fs_125 (437.19 mV). Each state's DRV is found where its own lobe of the
+butterfly closes, on the sign-off grid around the crossing. The first 50 seeds
+at tt_27 agree with the ``drv_mc`` row of the sign-off run of commit 5b6c319
+within 0.005 mV, worst sample 274.65 mV (seed 1) in both.
+``runs/drv_mc2000.md`` holds the figures, and ``doc/drv_model.rst`` the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - With the DRV searches stopping at 500 mV, about half of ``make mc2000``
+       at fs_125 would have given no figure (9 of 20 samples lay above
+       500 mV in a study outside the project, worst 586 mV).
+     - The grid of bench ``drv`` runs to 800 mV, and a sample whose lobe is
+       still closed at the top of the coarse pass raises it to 1100, 1400
+       and 1800 mV in turn; a lobe closed at 1800 mV fails the sample.
+     - ``make mc2000`` at fs_125: 167 of 2000 samples lay above 500 mV, the
+       worst at 568.18 mV (seed 905), and none needed a top above 800 mV.
+       ``test_a_cell_that_holds_past_800_mv_moves_the_top`` raises the top
+       for a cell that holds to 912 mV, and
+       ``test_drv_above_500_mv_at_fs_125`` compares a sample above 500 mV
+       with the retention search.
+
+The model (``garvis.drvmodel``) is fitted on the first 200 seeds of each corner.
+It is optimistic against the Monte Carlo tail: the worst of 2000 at tt_27 is
+336.32 mV where the model gives 297.69 mV (-11.5%), and 568.18 against
+543.94 mV at fs_125 (-4.3%). At N = 50 the errors are -3.5% and -0.8%. The
+tt_27 tail is wider than the normal SNM at V0 carries: its 99.9% point,
+311.15 mV, already lies 3.2 sigma above the mean of 211.73 mV with sigma
+31.18 mV. The model is a study figure and no pass mark, so it stands as
+measured. The ``drv_mc`` row of 50 samples reads 274.65 mV, and the worst of
+2000 at tt_27, 336.32 mV, is under the 350 mV limit too.
