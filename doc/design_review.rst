@@ -747,8 +747,8 @@ The model (``garvis.drvmodel``) is fitted on the first 200 seeds of each corner.
 It is optimistic against the Monte Carlo tail: the worst of 2000 at tt_27 is
 336.32 mV where the model gives 297.69 mV (-11.5%), and 568.18 against
 543.94 mV at fs_125 (-4.3%). At N = 50 the errors are -3.5% and -0.8%. The
-tt_27 tail is wider than the normal SNM at V0 carries: its 99.9% point,
-311.15 mV, already lies 3.2 sigma above the mean of 211.73 mV with sigma
-31.18 mV. The model is a study figure and no pass mark, so it stands as
+tt_27 tail is heavier than a normal one: the worst of 2000 lies 4.0 sigma above
+the mean (211.73 mV, sigma 31.18 mV), where the median of the largest of 2000
+normal draws lies 3.4 sigma up. The model is a study figure and no pass mark, so it stands as
 measured. The ``drv_mc`` row of 50 samples reads 274.65 mV, and the worst of
 2000 at tt_27, 336.32 mV, is under the 350 mV limit too.
