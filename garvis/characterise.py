@@ -3,7 +3,6 @@
 import math
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -68,21 +67,9 @@ def run_jobs(jobs, folder, sizing, workers=1, progress=None, label="runs"):
 
 def run_tasks(tasks, workers=1, progress=None, label="runs"):
     """Figures by key of (key, job, folder, sizing, root) tasks, the longest benches first."""
-    found = {}
-    started = time.monotonic()
     order = sorted(tasks, key=lambda task: task[1].bench != "drv")
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_run, (job, folder, sizing, str(root))): key for key, job, folder, sizing, root in order}
-        for done, future in enumerate(as_completed(futures), 1):
-            try:
-                found[futures[future]] = future.result()
-            except CharacteriseError:
-                for other in futures:
-                    other.cancel()
-                raise
-            if progress and (done % max(1, len(tasks) // 10) == 0 or done == len(tasks)):
-                progress(f"{label}: {done} of {len(tasks)} runs in {time.monotonic() - started:.0f} s")
-    return found
+    arguments = {key: (job, folder, sizing, str(root)) for key, job, folder, sizing, root in order}
+    return runner.parallel(_run, arguments, workers, CharacteriseError, progress, label)
 
 
 def nominal_jobs(corners, benches=("hold", "read", "write", "drv")):

@@ -7,7 +7,6 @@ import os
 import statistics
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -97,18 +96,8 @@ def run_corner(corner, seeds, folder, references, workers, root=".", progress=pr
             rows[seed] = row
     progress(f"{corner.name}: {len(rows)} of {len(seeds)} samples already finished")
     started = time.monotonic()
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_run, (corner, seed, folder / f"seed_{seed}", references, root)): seed
-                   for seed in missing}
-        for done, future in enumerate(as_completed(futures), 1):
-            try:
-                rows[futures[future]] = future.result()
-            except MonteCarloError:
-                for other in futures:
-                    other.cancel()
-                raise
-            if done % max(1, len(missing) // 20) == 0 or done == len(missing):
-                progress(f"{corner.name}: {done} of {len(missing)} run in {time.monotonic() - started:.0f} s")
+    arguments = {seed: (corner, seed, folder / f"seed_{seed}", references, root) for seed in missing}
+    rows.update(runner.parallel(_run, arguments, workers, MonteCarloError, progress, corner.name, reports=20))
     if missing:
         record["seconds"] += time.monotonic() - started
         record["commits"] = list(dict.fromkeys(record.get("commits", []) + [commit]))
@@ -116,15 +105,16 @@ def run_corner(corner, seeds, folder, references, workers, root=".", progress=pr
     return [rows[seed] for seed in seeds], record
 
 
+def _nominal(arguments):
+    return runner.bracketed_drv(*arguments)["drv_mv"]
+
+
 def highest_nominal_corner(limits, folder, workers, root="."):
     """The corner whose DRV without mismatch is highest, with every corner's figure."""
     folder = Path(folder)
-    found = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(runner.bracketed_drv, folder / corner.name, corner.process, corner.temp, None,
-                               NETLIST, None, root): corner.name for corner in limits.corners}
-        for future in as_completed(futures):
-            found[futures[future]] = future.result()["drv_mv"]
+    arguments = {corner.name: (folder / corner.name, corner.process, corner.temp, None, NETLIST, None, root)
+                 for corner in limits.corners}
+    found = runner.parallel(_nominal, arguments, workers, (runner.RunError, runner.spice.SpiceError))
     return max(found, key=found.get), found
 
 

@@ -1,6 +1,8 @@
 """Renders a bench with the sizer's model header, runs it in its own folder and reads its figures."""
 
 import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import benches, design, measure, post, spice
@@ -80,6 +82,25 @@ def simulate(bench, folder, process, temp, seed=None, netlist="schematic", sizin
     (folder / "conditions.toml").write_text(conditions(bench, process, temp, seed, netlist, variables))
     spice.run(text, folder, timeout=timeout)
     return figures(bench, folder, variables)
+
+
+def parallel(function, arguments, workers, failure, progress=None, label="runs", reports=10):
+    """function(argument) for each key's argument across workers processes, by key. The first call that raises
+    failure cancels the calls not yet started and is raised; progress hears about reports times in all."""
+    found = {}
+    started = time.monotonic()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, argument): key for key, argument in arguments.items()}
+        for done, future in enumerate(as_completed(futures), 1):
+            try:
+                found[futures[future]] = future.result()
+            except failure:
+                for other in futures:
+                    other.cancel()
+                raise
+            if progress and (done % max(1, len(futures) // reports) == 0 or done == len(futures)):
+                progress(f"{label}: {done} of {len(futures)} runs in {time.monotonic() - started:.0f} s")
+    return found
 
 
 def confirm_variables(cell, state, top_mv, bottom_mv, layout="single", vctrl=None):
