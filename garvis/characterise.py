@@ -1,7 +1,6 @@
 """Runs the bitcell's benches over corners and seeds with the sizer's header, in parallel."""
 
 import math
-import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -49,8 +48,6 @@ def run_job(job, folder, sizing, root):
 
 def _run(arguments):
     job, folder, sizing, root = arguments
-    # one ngspice thread a run, so that the workers share the cores
-    os.environ["OMP_NUM_THREADS"] = "1"
     try:
         return run_job(job, folder, sizing, root)
     except (runner.RunError, runner.spice.SpiceError) as error:
@@ -92,7 +89,7 @@ class Characterisation:
         found = [(self.nominal[(bench, corner)], corner) for corner in row.corners if (bench, corner) in self.nominal]
         if len(found) != len(row.corners):
             raise CharacteriseError(f"row {row.name} has {len(found)} of {len(row.corners)} corners")
-        return min(found, key=lambda item: row.margin(item[0]))
+        return row.worst(found)
 
 
 def characterise(sizing, folder, limits, samples=50, workers=1, progress=None):

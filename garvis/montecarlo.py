@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import os
-import statistics
 import sys
 import time
 from pathlib import Path
@@ -36,7 +35,7 @@ def snm_at_mv(folder, corner, seed, supplies_mv, root="."):
     low, high = supplies_mv
     grid = {"drv_top_mv": high, "drv_fine_top_mv": high, "drv_bottom_mv": low, "drv_step_mv": high - low}
     folder = Path(folder)
-    lobes = runner._drv_pass(folder, grid, corner.process, corner.temp, seed, NETLIST, None, root, 7200, {})
+    lobes = runner.drv_pass(folder, grid, corner.process, corner.temp, seed, NETLIST, None, root, 7200, {})
     return {supply: min(lobes[float(supply)]) for supply in supplies_mv}
 
 
@@ -53,7 +52,6 @@ def sample(corner, seed, folder, references, root="."):
 
 def _run(arguments):
     corner, seed, folder, references, root = arguments
-    os.environ["OMP_NUM_THREADS"] = "1"
     folder = runner.fresh(folder)
     try:
         row = sample(corner, seed, folder, references, root)

@@ -150,12 +150,12 @@ class _Passes:
         self.count = 0
 
     def coarse(self, top_mv):
-        return _drv_pass(self.folder / f"coarse_{top_mv}", {**COARSE_DRV, "drv_top_mv": top_mv}, *self.arguments)
+        return drv_pass(self.folder / f"coarse_{top_mv}", {**COARSE_DRV, "drv_top_mv": top_mv}, *self.arguments)
 
     def fine(self, top_mv, bottom_mv):
         self.count += 1
         grid = {"drv_top_mv": int(top_mv), "drv_bottom_mv": int(bottom_mv)}
-        self.exact.update(_drv_pass(self.folder / f"fine{self.count}", grid, *self.arguments))
+        self.exact.update(drv_pass(self.folder / f"fine{self.count}", grid, *self.arguments))
 
 
 def _bracketed(passes, coarse, grid, margin, what):
@@ -220,7 +220,7 @@ def bracketed_states(folder, process, temp, seed=None, netlist="schematic", sizi
             "held_at_bottom": held}
 
 
-def _drv_pass(folder, grid, process, temp, seed, netlist, sizing, root, timeout, variables):
+def drv_pass(folder, grid, process, temp, seed, netlist, sizing, root, timeout, variables):
     """Signed lobes in mV, the '0' state's first, by supply in mV, from one run of the drv deck on the grid."""
     text = deck("drv", process, temp, seed, netlist, sizing, root=root, **variables, **grid)
     folder.mkdir(parents=True)

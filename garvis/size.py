@@ -158,7 +158,7 @@ def row_margin(candidate, limits, name):
     else:
         bench = characterise.ROW_BENCHES[name]
         found = [(_nominal(candidate, bench, corner), corner) for corner in row.corners]
-    value, where = min(found, key=lambda item: row.margin(item[0]))
+    value, where = row.worst(found)
     return Margin(name, value, where, row.margin(value))
 
 

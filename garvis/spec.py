@@ -38,6 +38,10 @@ class Row:
     def meets(self, value):
         return self.margin(value) >= 0
 
+    def worst(self, found):
+        """The (value, where) pair of found with the smallest margin."""
+        return min(found, key=lambda item: self.margin(item[0]))
+
 
 @dataclass(frozen=True)
 class Spec:

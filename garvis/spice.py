@@ -80,6 +80,9 @@ def run(deck, folder, timeout=600):
     out = folder / "run.out"
     if not Ngspice.is_available():
         raise SpiceError("ngspice is not on PATH")
+    # spicelib passes this process's environment on, so the OpenMP limit is set here for every run: one
+    # thread a run, with the workers sharing the cores
+    os.environ["OMP_NUM_THREADS"] = "1"
     try:
         with open(out, "w") as output:
             code = Ngspice.run(path.resolve(), timeout=timeout, stdout=output, stderr=subprocess.STDOUT, cwd=folder)

@@ -76,7 +76,7 @@ def passes(monkeypatch):
             points = grid.get("drv_points", benches.SETTINGS["drv_points"])
             return {float(supply): (margin(supply, points), margin(supply, points) + 50.0)
                     for supply in benches.drv_grid_mv(**grid)}
-        monkeypatch.setattr(runner, "_drv_pass", fake)
+        monkeypatch.setattr(runner, "drv_pass", fake)
         return calls
     return install
 
@@ -125,7 +125,7 @@ def lobes(monkeypatch):
     def install(zero0_mv, zero1_mv):
         def fake(folder, grid, *arguments):
             return {float(supply): (supply - zero0_mv, supply - zero1_mv) for supply in benches.drv_grid_mv(**grid)}
-        monkeypatch.setattr(runner, "_drv_pass", fake)
+        monkeypatch.setattr(runner, "drv_pass", fake)
     return install
 
 
