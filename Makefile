@@ -5,7 +5,7 @@ CELLS = garvis_bitcell garvis_canary garvis_tap
 # post scripts call python3, which must be the one with the package installed
 SIGNOFF = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all netlists layouts benches extracted lock signoff test gap-report agreement characterise size benchmark mc2000 clean
+.PHONY: all netlists layouts benches extracted lock signoff test gap-report agreement characterise size configure benchmark mc2000 clean
 all: netlists layouts benches
 
 $(PYTHON): pyproject.toml
@@ -56,6 +56,11 @@ characterise: netlists
 # searches the device sizes and writes design/sizing.toml and runs/size_search.md; about 7 minutes on 8 cores
 size: $(PYTHON)
 	$(PYTHON) -m garvis size
+
+# chooses the canary header and its eight VCTRL levels and writes them to design/sizing.toml, with
+# runs/standby_power.md; the array estimate's samples come from the extracted bitcell
+configure: extracted
+	$(PYTHON) -m garvis configure
 
 # garvis characterise against signoff sim on the same benches, into runs/benchmark.md
 benchmark: all

@@ -245,7 +245,7 @@ the issue on retention figures, were reproduced on commit de55bb6 and are
 covered as below. Finding 9, and the sign-off half of finding 11, are covered
 in the next section, with the gap rows in sign-off. Finding 13 is covered in the
 section on the size search, the run that covers finding 10 is in the section on
-the Monte Carlo tail, and finding 12 belongs to the issue on the canary
+the Monte Carlo tail, and finding 12 is covered in the section on the canary
 configuration.
 
 .. list-table::
@@ -752,3 +752,96 @@ the mean (211.73 mV, sigma 31.18 mV), where the median of the largest of 2000
 normal draws lies 3.4 sigma up. The model is a study figure and no pass mark, so it stands as
 measured. The ``drv_mc`` row of 50 samples reads 274.65 mV, and the worst of
 2000 at tt_27, 336.32 mV, is under the 350 mV limit too.
+
+The canary configuration
+------------------------
+
+``garvis configure`` chose a header of W 0.42 um and L 2 um with levels of 45
+to 185 mV in 20 mV steps, referred to VSS, in place of L 1 um at 300 to 650 mV.
+The method is in the README, section Canary configuration, and the run's
+figures are in ``runs/standby_power.md``. The choice guards an array of 256
+cells. At every corner the lowest set must clear the larger of the worst of
+the 50 gap bitcells and the array estimate by 30 mV, and the two locked gap
+rows must reach 30 mV. A 5 mV guard is added to each predicted reading.
+
+The fs corners set the level, with fs_27 binding on its 3 sigma row (36.81 mV
+in the confirming run). On the former header the lowest set stood 300.69 mV
+over the worst bitcell at tt_27 (``runs/bitcell_gap.md``), and now it stands
+148.27 mV over it. The tt_27 standby power at the lowest set is 1.393 pW,
+against 26.61 pW at 1.8 V and 2.196 pW at the 579.25 mV supply of a worst-case
+design (the highest worst-of-50 bitcell DRV, at fs_125, plus 50 mV). At fs_125
+the set lies 17.8 mV above that fixed supply, so the scheme saves nothing there
+(a ratio of 0.96). The fixed supply clears only the worst of 50, and the array
+estimate at fs_125 (548.98 mV, the Monte Carlo's worst of 256) already uses
+all but 0.27 mV of its 50 mV guard band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - A configuration on nominal canaries against the worst of 50 bitcells
+       reads about mu_s - mu_b - 2.25 sigma_b, while ``drv_gap_3sigma`` reads
+       mu_s - mu_b - 3 sqrt(sigma_s^2 + sigma_b^2). At fs_125 the two
+       differed by 43.5 mV, so a set lowered until the nominal reading
+       reached 30 mV would leave the row near -13.5 mV.
+     - The choice adds each corner's measured offsets of the worst paired
+       sample and of the mean less 3 sigma to the nominal set. The leading
+       headers run bench ``gap`` at their own level and are chosen again on
+       their own offsets. The chosen level is then confirmed by bench ``gap``
+       at every corner and raised by any shortfall, three times at most.
+     - ``test_nominal_clears_but_3_sigma_does_not`` refuses a level whose
+       nominal set clears the worst bitcell by 35 mV while its 3 sigma row
+       reads 15 mV. ``test_a_confirmation_that_misses_raises_the_level`` and
+       ``test_three_missed_confirmations_fail`` cover the confirmation. In
+       the run, at fs_27, the nominal set cleared the worst of 50 by
+       59.95 mV while the 3 sigma row read 36.81 mV.
+   * - C1
+     - With the levels fixed, the lowest set lies 59.95 mV (fs_27) to
+       301.55 mV (sf_27) over the worst of 50, and more than 100 mV over it
+       at 12 of 15 corners. From tt_27 to fs_125 the set rises 160.78 mV and
+       the worst bitcell 241.21 mV. At the sf corners the bitcell's DRV is low (190
+       to 246 mV worst of 50), while the slow PMOS header lets ``VVDD`` sag,
+       so even at 0 V every header tried leaves the set 112 to 272 mV over
+       the worst bitcell there. The levels cannot go under 0 V.
+     - Three attempts within the specification, all in
+       ``runs/standby_power.md``. First, six header lengths from 0.5 to
+       4 um at fixed levels: L 2 and 1.5 um tie on mean excess (142.59 and
+       142.62 mV). Second, levels trimmed once per die for each process
+       corner and fixed over temperature, for every header. The best, L 1 um
+       at tt 40, ss 90, ff 0, sf 0 and fs 120 mV, was run in bench ``gap``:
+       60.19 mV (fs_125) to 196.28 mV (sf_27), 90.85 mV at tt_27, and a least
+       row of 33.62 mV (ss_125). Third, levels trimmed for every corner, as
+       a level with a designed temperature slope would be, on the chosen
+       header. These differ from the per-process trim only at fs_125 (35
+       against 45 mV), since the other processes already sit at 0 V.
+     - Open as ``garvis:study:canary_excess``, with these figures. The
+       per-process trim is the alternative that a release with a VCTRL trim
+       would take. It keeps tt_27 under 100 mV but not the sf corners.
+   * - C2
+     - Bench ``gap`` at fs_m40 seed 12 failed its post script. The bitcell
+       written to 0 settled at a split of 10% of ``QB`` to the six digits
+       that the deck prints, and the deck's verdict at full precision
+       differed from the one recomputed from the printed record.
+     - A recomputed verdict that changes within 1e-4 of the thresholds
+       keeps the deck's own. Every other disagreement still fails.
+     - ``test_a_share_at_the_threshold_keeps_the_deck_verdict`` with that
+       record in both verdicts, and
+       ``test_a_share_just_past_the_printed_digits_is_checked``, where a
+       split 0.03 mV either way must still agree.
+   * - C3
+     - Bench ``leakage`` took its held state from an operating point with a
+       ``.nodeset``. At tt_m40 and 1.8 V gmin stepping set the nodeset aside,
+       and the cell landed on its metastable point (``Q`` = ``QB`` =
+       0.79 V).
+     - The cell is written by switches and settled by a transient, as in
+       the retention benches, and the currents are read at its last point.
+     - ``test_bench_and_device_sum_agree`` at tt_m40 and 1.8 V, beside
+       tt_27, ss_m40 (300 and 1800 mV) and fs_125. The bench and the sum
+       over the leaking devices agree within 0.1% where the cell holds
+       firmly and within 2.6% at fs_125 and 550 mV, where ``Q`` sits 11 mV
+       above VSS and the sum assumes the rail.

@@ -1,6 +1,7 @@
-"""Command line: garvis netlists | benches | layouts | report | characterise | size."""
+"""Command line: garvis netlists | benches | layouts | report | characterise | size | configure."""
 
 import argparse
+import dataclasses
 import os
 import subprocess
 import sys
@@ -36,6 +37,22 @@ def main(argv=None):
     size.add_argument("--workers", type=int, default=os.cpu_count())
     size.add_argument("--folder", default="build/size")
     size.add_argument("--report", default="runs/size_search.md")
+    configure = commands.add_parser("configure", help="choose the canary header and VCTRL levels for the sizing file")
+    configure.add_argument("--limits", default="signoff/bitcell.limits.toml")
+    configure.add_argument("--lengths", nargs="+", type=float, default=[0.5, 1, 1.5, 2, 3, 4],
+                           help="header lengths to compare, in um, at the pull-up's width")
+    configure.add_argument("--cells", type=int, default=256, help="cells of the array the canaries guard")
+    configure.add_argument("--probability", type=float, default=0.5)
+    configure.add_argument("--samples", type=int, default=50, help="seeds of bench gap at every corner")
+    configure.add_argument("--model-samples", type=int, default=50, help="DRV samples for the model at a corner "
+                           "that the Monte Carlo file lacks")
+    configure.add_argument("--monte-carlo", default="runs/drv_mc2000.csv")
+    configure.add_argument("--corner-samples", default="runs/drv_corners.csv")
+    configure.add_argument("--leading", type=int, default=3, help="headers run in bench gap on their own level")
+    configure.add_argument("--guard", type=float, default=5.0, help="mV over the limit in the predicted rows")
+    configure.add_argument("--workers", type=int, default=os.cpu_count())
+    configure.add_argument("--folder", default="build/configure")
+    configure.add_argument("--report", default="runs/standby_power.md")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "report":
@@ -67,6 +84,8 @@ def main(argv=None):
         return _size(sizing, arguments)
     elif arguments.command == "characterise":
         return _characterise(sizing, arguments)
+    elif arguments.command == "configure":
+        return _configure(sizing, arguments)
     elif arguments.command == "layouts":
         from . import layout
         for path in layout.write_all(sizing, arguments.out):
@@ -123,6 +142,66 @@ def _size(sizing, arguments):
             f"editing the sizes; {arguments.report} has every candidate it scored.")
     design.dump(result.chosen.sizing, arguments.sizing, note, size.search_table(result, limits, command, commit))
     print(f"{arguments.sizing}: {result.chosen.label}, area {result.chosen.area_um2:g} um2")
+    return 0
+
+
+def _configure(sizing, arguments):
+    from . import configure, drvmodel, montecarlo, runner, spec
+    command = (f"garvis configure --lengths {' '.join(f'{value:g}' for value in arguments.lengths)} "
+               f"--cells {arguments.cells} --probability {arguments.probability:g} --samples {arguments.samples} "
+               f"--model-samples {arguments.model_samples} --leading {arguments.leading} --guard {arguments.guard:g}")
+    commit = _commit()
+    folder = Path(arguments.folder)
+    try:
+        limits = spec.load(arguments.limits)
+        corners = [limits.corner(name) for name in limits.row("drv_gap").corners]
+        estimates = {}
+        samples_note = "No array estimate was made (--cells 0)."
+        if arguments.cells > 0:
+            samples = drvmodel.read_samples(arguments.monte_carlo)
+            lacking = [corner for corner in corners if corner.name not in samples]
+            rows = configure.corner_samples(limits, lacking, range(1, arguments.model_samples + 1),
+                                            folder / "model", arguments.workers)
+            Path(arguments.corner_samples).write_text(montecarlo.csv_text(rows))
+            samples.update(drvmodel.read_samples(arguments.corner_samples))
+            estimates = configure.array_estimates(samples, [corner.name for corner in corners], arguments.cells,
+                                                  arguments.probability)
+            samples_note = (f"The DRV model is fitted on `{arguments.monte_carlo}` where it holds a corner (its first "
+                            f"{drvmodel.FIT_COUNT} seeds) and elsewhere on `{arguments.corner_samples}`, seeds 1 to "
+                            f"{arguments.model_samples} of bench drv's method on the extracted bitcell, which this "
+                            "command wrote.")
+        headers = [design.Device(sizing.pu.w, length) for length in arguments.lengths]
+        study = configure.configure(sizing, corners, headers, folder, arguments.workers, arguments.samples,
+                                    arguments.guard, arguments.leading, estimates, arguments.cells,
+                                    arguments.probability, progress=print)
+        chosen = configure.header_sizing(sizing, study.chosen.table.header)
+        chosen = dataclasses.replace(chosen, vctrl_mv=study.chosen.levels_mv)
+    except (spec.SpecError, runner.RunError, configure.ConfigureError, drvmodel.DrvModelError,
+            montecarlo.MonteCarloError, OSError) as error:
+        print(f"garvis: {error}", file=sys.stderr)
+        return 1
+
+    from . import leakage
+    supplies = configure.power_supplies_mv(study)
+    try:
+        power = leakage.table(chosen, corners, {name: list(values) for name, values in supplies.items()},
+                              folder / "leakage", arguments.workers, progress=print)
+    except (leakage.LeakageError, runner.RunError, OSError) as error:
+        print(f"garvis: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.report).write_text(configure.report(study, power, command, commit, samples_note))
+    text = Path(arguments.sizing).read_text()
+    search = text[text.index("[search]"):].split("[configuration]")[0].rstrip() + "\n" if "[search]" in text else ""
+    found = design.search_record(text)
+    note = (f"Device sizes of the 6T bitcell, in um, chosen by `{found[0]}` (garvis/size.py) at commit {found[1]}.\n"
+            f"The canary header and its VCTRL levels chosen by `{command}`\n"
+            f"(garvis/configure.py) at commit {commit}; {arguments.report} has the choice. Run the commands\n"
+            "again rather than editing the values.")
+    extra = search + "\n" + configure.sizing_table(study, command, commit)
+    design.dump(chosen, arguments.sizing, note, extra)
+    header = study.chosen.table.header
+    print(f"{arguments.sizing}: header {header.w:g}/{header.l:g} um, levels "
+          + ", ".join(f"{level:g}" for level in study.chosen.levels_mv) + " mV")
     return 0
 
 

@@ -131,3 +131,9 @@ def dump(sizing, path, note, extra=""):
         text += "\n" + extra
     Path(path).write_text(text)
     return load(path)
+
+
+def search_record(text):
+    """The command and commit of the size search named in a sizing file's [search] table."""
+    search = tomllib.loads(text).get("search", {})
+    return search.get("command", "not recorded"), search.get("commit", "not recorded")

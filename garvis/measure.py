@@ -156,6 +156,12 @@ def held(state, settled, early, ratio, keep, level):
     return final > ratio and max(settled) > level and final >= keep * split_share(state, *early)
 
 
+# the decks echo six significant digits, so a share recomputed from a record is good to about 1e-5 of the
+# share thresholds; within that the deck's own verdict, taken at full precision, stands. The level stays
+# exact, because the canary searches end at a supply equal to it, where no record may read held.
+PRINTED_TOLERANCE = 1e-4
+
+
 def read_settled_records(path, state, ratio, keep, level):
     """Records of a retention search, 'mV held Q QB Q_early QB_early' a line, each verdict checked against held()."""
     table = read_table(path, 6)
@@ -164,6 +170,10 @@ def read_settled_records(path, state, ratio, keep, level):
         if flag not in (0, 1):
             raise MeasureError(f"{path}:{number}: the held column must be 0 or 1")
         verdict = held(state, (q, qb), (q_early, qb_early), ratio, keep, level)
+        near = {held(state, (q, qb), (q_early, qb_early), ratio * scale, keep * scale, level)
+                for scale in (1 - PRINTED_TOLERANCE, 1 + PRINTED_TOLERANCE)}
+        if len(near) == 2:
+            verdict = bool(flag)
         if verdict != bool(flag):
             raise MeasureError(f"{path}:{number}: the deck read {'held' if flag else 'lost'} but the "
                                f"rule gives {'held' if verdict else 'lost'} for Q = {q:g}, QB = {qb:g}")

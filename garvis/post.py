@@ -1,5 +1,6 @@
 """Bench post scripts: read what a run wrote in SIGNOFF_DIR and print figures as 'name = number'."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -138,9 +139,45 @@ def canary(folder):
     return figures
 
 
+LEAKAGE = ("current_pa", "bitline_pa", "power_pw")
+
+
+def leakage(folder):
+    """Supply and bitline currents in pA and the standby power in pW, as the leakage deck printed them.
+
+    Each figure must be printed once and be positive: the deck prints none when the cell lost its state,
+    and a held cell draws current from its supply and from the bitline on its '0' side.
+    """
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: file not found")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in LEAKAGE:
+            continue
+        if name in found:
+            raise measure.MeasureError(f"{name} is printed twice in {path.name}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"{name} is not a number in {path.name}: {value.strip()!r}") from None
+        if not math.isfinite(number) or number <= 0:
+            raise measure.MeasureError(f"{name} must be a positive number in {path.name}, got {value.strip()!r}")
+        found[name] = number
+    missing = [name for name in LEAKAGE if name not in found]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in {path.name}")
+    return {name: found[name] for name in LEAKAGE}
+
+
 POSTS = {"hold": lambda folder: butterfly(folder, "hold"), "read": lambda folder: butterfly(folder, "read"),
          "write": lambda folder: write(folder, _supply()), "drv": drv, "retention": retention, "gap": gap,
-         "canary": canary}
+         "canary": canary, "leakage": leakage}
+
+# leakage runs from 1e-5 pA at ss_m40 to 2e4 pA at fs_125, so two decimals would print zero
+DIGITS = {"leakage": "{:.6g}"}
 
 
 def main(argv=None):
@@ -153,8 +190,9 @@ def main(argv=None):
     except measure.MeasureError as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
+    digits = DIGITS.get(argv[0], "{:.2f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
+        print(f"{name} = {digits.format(value)}")
     return 0
 
 

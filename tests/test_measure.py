@@ -376,6 +376,26 @@ def test_settled_records_parse(tmp_path):
     assert measure.read_settled_records(path, 0, RATIO, KEEP, LEVEL) == [(1000.0, True), (50.0, False)]
 
 
+@pytest.mark.parametrize("flag", [0, 1])
+def test_a_share_at_the_threshold_keeps_the_deck_verdict(tmp_path, flag):
+    # bench gap, fs_m40 seed 12, the bitcell written to 0: the split is 10% of QB to the six digits printed
+    path = tmp_path / "gap_bit_0.txt"
+    path.write_text(f"278.516 {flag} 0.250416 0.27824 0.250416 0.27824\n")
+
+    assert measure.read_settled_records(path, 0, RATIO, KEEP, LEVEL) == [(278.516, bool(flag))]
+
+
+@pytest.mark.parametrize("qb", [0.27827, 0.27821])
+def test_a_share_just_past_the_printed_digits_is_checked(tmp_path, qb):
+    # 0.03 mV either way moves the share by about 1e-3 of itself, ten times what six digits can blur
+    held = 1 if qb < 0.27824 else 0
+    path = tmp_path / "gap_bit_0.txt"
+    path.write_text(f"278.516 {held} 0.250416 {qb} 0.250416 {qb}\n")
+
+    with pytest.raises(measure.MeasureError, match="the deck read"):
+        measure.read_settled_records(path, 0, RATIO, KEEP, LEVEL)
+
+
 @pytest.mark.parametrize("text, match", [
     (None, "not found"),
     ("", "no data"),

@@ -18,6 +18,7 @@ packages of `pyproject.toml`):
     make characterise  # hold, read, write and drv at the 15 corners and drv's 50 samples into runs/characterisation.md
     make benchmark   # garvis characterise against signoff sim on the same benches into runs/benchmark.md
     make mc2000      # 2000 DRV samples at tt_27 and the highest corner into runs/drv_mc2000.csv and .md; restartable
+    make configure   # the canary header and VCTRL levels into design/sizing.toml, and runs/standby_power.md
 
 The project needs these tools on the machine: `signoff`, Magic, Netgen, KLayout and ngspice, with
 the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line
@@ -43,6 +44,8 @@ the registry, so none was replaced.
 | `garvis/characterise.py`, `garvis/size.py` | `garvis characterise` and `garvis size`, the benches over corners and seeds in parallel, and the size search |
 | `garvis/agreement.py` | `make agreement`: each retention figure against a second method at tt_27, ss_m40, sf_125 and fs_125 |
 | `garvis/report.py` | `garvis report`: the strict DRV gap from sign-off's values file |
+| `garvis/configure.py` | `garvis configure`: the canary header and its eight VCTRL levels, confirmed by bench gap |
+| `garvis/leakage.py` | bench `leakage`, the bitcell's standby current, and the sum over its leaking devices as a second method |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
 | `runs/` | measured CI times and characterisation reports |
@@ -62,6 +65,7 @@ compares the copies.
 | `gap` | the bitcell from both states and one canary set at the lowest VCTRL, seven supplies bisected together | `drv_gap_mv`, `canary_drv_mv`, `bitcell_drv_mv` |
 | `canary` | each of the eight sets at its VCTRL, without mismatch | `drv_N_mv`, `min_step_mv` |
 | `confirm` | one cell searched alone in a narrow bracket, with ten times the settle and reltol at 1e-4 | second method for a canary figure |
+| `leakage` | operating point of the bitcell holding a 0 with the wordline low and both bitlines at the supply | `current_pa`, `bitline_pa`, `power_pw` |
 
 The retention benches settle each cell for 1e4 s from its written state and call it held when its
 split has the written sign and exceeds 10% of the higher storage node, that share has not fallen
@@ -101,3 +105,33 @@ these runs with `signoff sim` on the same benches.
 Note that in the kit's corner files sf is the fast NMOS, slow PMOS corner (the nfet's vth0 27 mV
 lower, the pfet's 37 mV higher in magnitude) and fs the reverse, so read SNM is worst at sf_125
 and write trip at fs_125.
+
+## Canary configuration
+
+`garvis configure` (`make configure`) chooses the canary header and its eight VCTRL levels,
+referred to VSS, for an array of N cells (256 by default, the 16x16 array). Every header has the
+pull-up's width, 0.42 um, since the header sits in the pull-up band, and the search compares its
+lengths. The steps are:
+
+1. Bench `canary` without mismatch on the schematic gives each header's set DRV against VCTRL
+   from 0 to 750 mV at every corner.
+2. The worst bitcell at each corner is the larger of the worst of the 50 bitcells of bench `gap`
+   and the array estimate for N cells. The estimate is the DRV model's, raised to the Monte
+   Carlo's worst of N where `runs/drv_mc2000.csv` holds N samples at the corner. Elsewhere it
+   carries the model's measured shortfall from the same process's nearest corner, or the largest
+   one measured, and the model is fitted on 50 samples that the command writes to
+   `runs/drv_corners.csv`.
+3. Bench `gap` at the present header and level over the 50 seeds gives each corner's offsets,
+   the distance of the worst paired sample and of the mean less 3 sigma from the nominal set.
+   The lowest level of each header is the least one at which the nominal set plus each offset,
+   and the nominal set less the worst bitcell, reach 30 mV plus a 5 mV guard at every corner.
+4. The three leading headers by mean excess run bench `gap` at their own level, and the choice is
+   made again on their own offsets. The chosen level is confirmed by bench `gap`; a miss raises
+   it by the shortfall, three times at most.
+5. The levels rise in equal steps, the least whose set DRVs stay 10 mV plus two bisection steps
+   of bench `canary` apart at every corner.
+
+The command writes the header and levels to `design/sizing.toml` and `runs/standby_power.md`,
+which holds the excess at every corner, the standby power table, the headers compared and the
+levels trimmed per process corner and per corner. Every stage keeps its result in
+`build/configure` under a digest of its inputs, so a second run repeats only what changed.
