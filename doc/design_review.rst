@@ -765,7 +765,18 @@ the 50 gap bitcells and the array estimate by 30 mV, and the two locked gap
 rows must reach 30 mV. A 5 mV guard is added to each predicted reading.
 
 The fs corners set the level, with fs_27 binding on its 3 sigma row (36.81 mV
-in the confirming run). On the former header the lowest set stood 300.69 mV
+in the confirming run on the schematic). Sign-off on the extracted cells meets
+both gap rows at every corner (``make signoff`` at commit 614eb1c): the least
+paired sample reads 71.30 mV and the least mean less 3 sigma 50.21 mV, both at
+fs_27, and the strict gap is at least 55.87 mV (fs_m40). The canary step is at
+least 13.67 mV (ss_125). The header fault is still caught, with ``drv_gap``
+down to -77.24 mV and 576 of its 750 values under 30 mV. The extracted cells
+draw other samples than the schematic for the same seed (the devices are listed
+in another order), so the two runs' worst cells differ. ``runs/agreement.md``,
+made again on the new canary at commit 172d600, holds all 133 comparisons
+within their limits: at most 1.98 mV for the bitcell (ss_m40), 1.71 mV between
+the canary netlists (ss_m40, set 7) and 1.07 mV against the second method
+(tt_27, set 6). On the former header the lowest set stood 300.69 mV
 over the worst bitcell at tt_27 (``runs/bitcell_gap.md``), and now it stands
 148.27 mV over it. The tt_27 standby power at the lowest set is 1.393 pW,
 against 26.61 pW at 1.8 V and 2.196 pW at the 579.25 mV supply of a worst-case
