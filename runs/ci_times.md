@@ -1,5 +1,37 @@
 # CI times
 
+## The L 2 um canary, commit 1856228
+
+`bash .ci/run` on a clean clone of commit 1856228 beside a copy of the shared folder, with CI=true
+and an empty HOME, on this workplace's 8-core machine with nothing else running, took 9 min 32 s
+of wall time and 41 min 40 s of CPU time, user and system. The canary header is now L 2 um with its levels from 45 to
+185 mV (`make configure`), and the test step holds 418 tests.
+
+| Step | Runs | Wall on 8 cores | CPU | Projected on 2 cores | Plan's budget on 2 cores |
+|---|---|---|---|---|---|
+| install | | 25 s | 24 s | 25 s | |
+| build | | 2 s | 2 s | 2 s | 2 min |
+| test | | 1 min 35 s | 1 min 37 s | 1 min 35 s | 3 min |
+| sign-off | | 7 min 30 s | 39 min 30 s | 19 min 45 s | |
+| of which `hold`, `read`, `write` at 15 corners | 45 | | 65 s | 33 s | 1 min |
+| of which `drv`, 50 samples at tt_27 and 15 corners | 65 | | 298 s | 2 min 29 s | 3 min |
+| of which `canary` at 15 corners | 15 | | 37 s, 10.5 s at ss_m40 | 19 s | 8 min (60 s a run) |
+| of which `gap`, 50 samples at 15 corners | 750 | | 845 s | 7 min 3 s | 13 min (2 s a run) |
+| of which the header-dropped fault: `gap`, 50 samples at 15 corners | 750 | | 760 s | 6 min 20 s | 3 to 12 min |
+| gap report | | 0.2 s | 0.2 s | 0.2 s | |
+| total | | 9 min 32 s | 41 min 40 s | about 22 min | 60 min |
+
+A bench's CPU is the sum of each run's time from its deck to its log in the run folders of
+sign-off, with eight runs at once. Run one at a time, 45 `gap` decks of this sign-off step,
+samples 1 to 3 at each corner, took 1.50 s on average against the plan's 2 s: tt_27 1.31 s,
+tt_m40 1.20 s, tt_125 1.40 s, ss_27 1.51 s, ss_m40 2.16 s, ss_125 1.61 s, ff_27 1.60 s, ff_m40
+1.58 s, ff_125 1.54 s, sf_27 1.29 s, sf_m40 1.45 s, sf_125 1.41 s, fs_27 1.41 s, fs_m40 1.45 s,
+fs_125 1.55 s. The canary's lower levels settle faster than the former 300 mV set, and bench
+`drv`, whose deck did not change, fits its budget in this run. The sections below are the older
+runs.
+
+## The hand-picked cell, commit bc8a25d
+
 Measured with `bash .ci/run` on a clean clone of commit bc8a25d beside a copy of the shared folder,
 with CI=true and an empty HOME, on this workplace's 8-core machine. One other ngspice process, a
 second-method search of one canary, ran beside it throughout. `.ci/run` prints each step's wall
