@@ -208,7 +208,8 @@ Found while building
 Second review of the plan
 -------------------------
 
-All three cases hold for the plan. Only the bitcell half of case 1 is built.
+All three cases hold for the plan. Case 1 is covered, and cases 2 and 3 belong
+to the canary bank.
 
 Case 1. The gap bench bisects its bitcell from one written state. With mismatch
 it can report the stronger state's DRV and read the gap far too high. The
@@ -219,8 +220,11 @@ bottom of the bracket. The retention search bisects the same instance from
 both written states and keeps the higher supply.
 ``test_drv_is_the_weaker_state_for_seeds_skewed_each_way`` covers a seed
 whose weaker state is 0 (seed 2) and one whose weaker state is 1 (seed 6).
-The gap bench is not built yet and must take its bitcell DRV this way. This is
-open as ``garvis:gap:both_states``.
+Bench ``gap`` takes its bitcell DRV the same way: it bisects the bitcell from
+each written state in its own pass and keeps the higher supply, and the
+agreement matrix compares each state's figure with bench ``retention``'s
+(``test_bitcell_rows_cover_both_states``, and the state rows of
+``runs/agreement.md``).
 
 Case 2. A canary that has flipped keeps its wrong value at any higher supply.
 The bank cannot write it again, so its failed count does not fall and the next
@@ -658,8 +662,10 @@ The pull-down fault
 ~~~~~~~~~~~~~~~~~~~
 
 The plan's pull-down shrink lowers the PD width until read SNM misses its
-100 mV row. No width that the kit models does that. nfet_01v8 is binned
-down to 0.42 um, and ngspice finds no model for 0.36 um. With PD at
+100 mV row. No width that the included models take does that. The kit's model
+cards bin nfet_01v8 from 0.36 um at L 0.15, but the continuous models that the
+project includes find no model at 0.36 or 0.39 um ("could not find a valid
+modelname"), so 0.42 um is the least width they take. With PD at
 0.42/0.15 um and the chosen AX, read SNM still reads 200.12 mV at sf_125, its
 worst corner, and 244.05 to 369.13 mV at the other 14. Over the widths tried
 at sf_125 the figure falls by about 330 mV per um (0.65 um: 276.05 mV,

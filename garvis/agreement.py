@@ -25,7 +25,7 @@ class AgreementError(RuntimeError):
 
 @dataclass(frozen=True)
 class Comparison:
-    kind: str           # bitcell, canary_netlists or canary_second
+    kind: str           # bitcell, canary_netlists, gap_netlists or canary_second
     corner: str
     seed: int           # 0 for no mismatch
     item: str
@@ -67,6 +67,14 @@ def canary_netlists(corner, schematic, extracted):
     return [Comparison("canary_netlists", corner, 0, f"set {index}", "schematic", schematic[f"drv_{index}_mv"],
                        "extracted", extracted[f"drv_{index}_mv"], CANARY_MV)
             for index in range(design.CANARY_SETS)]
+
+
+def gap_netlists(corner, seed, schematic, extracted):
+    """Bench gap's bitcell and lowest set on the two netlists, with mismatch: one seed draws one cell on both."""
+    return [Comparison("gap_netlists", corner, seed or 0, item, "schematic", schematic[figure], "extracted",
+                       extracted[figure], limit)
+            for item, figure, limit in (("bitcell", "bitcell_drv_mv", BITCELL_MV),
+                                        ("lowest set", "canary_drv_mv", CANARY_MV))]
 
 
 def set_cells(figures, index):
@@ -212,6 +220,9 @@ def run(out_folder, corners=CORNERS, seeds=SEEDS, workers=2, root=".", progress=
                                                    for bench in ("gap", "retention", "drv")))
         comparisons += canary_netlists(corner, figures[("canary", corner, None, "schematic")],
                                        figures[("canary", corner, None, "extracted")])
+        for seed in seeds:
+            comparisons += gap_netlists(corner, seed, figures[("gap", corner, seed, "schematic")],
+                                        figures[("gap", corner, seed, "extracted")])
     for key, (figure, bracket, _) in replicas.items():
         corner, seed, item = key
         errors = [result["error"] for result in confirmed[key] if "error" in result]
@@ -244,9 +255,10 @@ def markdown(comparisons, commit, command):
              "the extracted cells, and between its bench and the second method, which searches both cells of "
              "the deciding replica alone, in a bracket of two bench steps either side of the figure, with ten "
              "times the settle and reltol at 1e-4, on the extracted cells, and takes the higher. Seed 0 is the "
-             "run without mismatch. The canary bench runs without mismatch, and a seed draws each device's "
-             "mismatch in netlist order, which differs between the schematic and the extracted cell, so the "
-             "netlist comparison has no seeds.", "",
+             "run without mismatch. A seed draws each device's mismatch in netlist order, and the schematic lists "
+             "the devices as Magic extracts them, so one seed is one cell on both netlists: bench gap's bitcell "
+             f"and lowest set are compared between the netlists at every seed, within {BITCELL_MV:g} and "
+             f"{CANARY_MV:g} mV. The canary bench runs without mismatch.", "",
              "| Comparison | Corner | Seed | Item | First | mV | Second | mV | Difference (mV) | |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for comparison in comparisons:

@@ -137,10 +137,16 @@ def _size(sizing, arguments):
     if result.chosen is None:
         print(f"garvis: no candidate meets every row; see {arguments.report}", file=sys.stderr)
         return 1
+    text = Path(arguments.sizing).read_text()
+    configured = design.configuration_record(text)
     note = (f"Device sizes of the 6T bitcell, in um, chosen by `{command}` (garvis/size.py) at commit {commit}.\n"
-            f"The tap, the canary header and its VCTRL levels are carried over. Run the search again rather than\n"
-            f"editing the sizes; {arguments.report} has every candidate it scored.")
-    design.dump(result.chosen.sizing, arguments.sizing, note, size.search_table(result, limits, command, commit))
+            f"The tap, the canary header and its VCTRL levels are carried over from `{configured[0]}` at commit\n"
+            f"{configured[1]}. Run the commands again rather than editing the values; {arguments.report} has every\n"
+            "candidate the search scored.")
+    extra = size.search_table(result, limits, command, commit)
+    if "[configuration]" in text:
+        extra += "\n" + text[text.index("[configuration]"):]
+    design.dump(result.chosen.sizing, arguments.sizing, note, extra)
     print(f"{arguments.sizing}: {result.chosen.label}, area {result.chosen.area_um2:g} um2")
     return 0
 

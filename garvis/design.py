@@ -137,3 +137,9 @@ def search_record(text):
     """The command and commit of the size search named in a sizing file's [search] table."""
     search = tomllib.loads(text).get("search", {})
     return search.get("command", "not recorded"), search.get("commit", "not recorded")
+
+
+def configuration_record(text):
+    """The command and commit of the canary configuration named in a sizing file's [configuration] table."""
+    configuration = tomllib.loads(text).get("configuration", {})
+    return configuration.get("command", "not recorded"), configuration.get("commit", "not recorded")

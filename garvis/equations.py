@@ -59,6 +59,12 @@ def _read_disturb_v(found):
 
 def _trip_v(found):
     """Switching threshold of the inverter PU/PD, input tied to output."""
+    # where the fitted thresholds of PD and PU add up to more than VDD, both devices carry no current
+    # over a band of inputs and any point in it balances, so the root would be an accident of the bracket
+    off_v = found["pd"].vt_v + found["pu"].vt_v
+    if off_v > VDD_V:
+        raise EquationError(f"no inverter trip point: the fitted thresholds of PD and PU add up to {off_v:.3f} V")
+
     def balance(node_v):
         return (devices.current_ua(found["pd"], node_v, node_v)
                 - devices.current_ua(found["pu"], VDD_V - node_v, VDD_V - node_v))

@@ -1,6 +1,7 @@
 """Fixed-seed Monte Carlo of the bitcell's DRV by the method of bench drv, across the cores and resumable."""
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import drvmodel, runner, spec
+from . import design, drvmodel, runner, spec
 
 SAMPLES = 2000
 NETLIST = "extracted"       # the netlist of sign-off's drv bench at the drv_mc row's corner
@@ -50,21 +51,32 @@ def sample(corner, seed, folder, references, root="."):
             "snm_high_mv": snm[high], "top_mv": states["top_mv"], "held_at_bottom": states["held_at_bottom"]}
 
 
+def digest(corner, seed, references, sizing, netlists, root="."):
+    """sha256 of what makes a sample: the drv deck at its corner and seed, the cell netlists' text and the
+    reference supplies."""
+    deck = runner.deck("drv", corner.process, corner.temp, seed, NETLIST, sizing, root=root)
+    low, high = references
+    text = f"{deck}{netlists}\nreferences {low} {high} mV\n"
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def _run(arguments):
-    corner, seed, folder, references, root = arguments
+    corner, seed, folder, references, root, made_by = arguments
     folder = runner.fresh(folder)
     try:
         row = sample(corner, seed, folder, references, root)
     except (runner.RunError, runner.spice.SpiceError) as error:
         raise MonteCarloError(f"{corner.name} seed {seed}: {error}") from None
+    row["digest"] = made_by
     partial = folder / "figures.json.partial"
     partial.write_text(json.dumps(row))
     partial.replace(folder / "figures.json")
     return row
 
 
-def finished(folder):
-    """A finished sample's row, or None where it has not finished; a garbled record fails."""
+def finished(folder, made_by):
+    """A finished sample's row, or None where it has not finished or its digest is not made_by, so that it is
+    stale; a garbled record fails."""
     path = Path(folder) / "figures.json"
     if not path.is_file():
         return None
@@ -74,27 +86,44 @@ def finished(folder):
         raise MonteCarloError(f"{path}: not a sample's record; remove its folder to run it again") from None
     if not isinstance(row, dict) or any(key not in row for key in FIELDS):
         raise MonteCarloError(f"{path}: a field is missing; remove its folder to run it again")
-    return row
+
+    # A record without a digest predates the digests and nothing shows what made it, so it is taken as
+    # stale, not garbled, and run again; run_corner counts it with the stale ones.
+    return row if row.get("digest") == made_by else None
 
 
 def run_corner(corner, seeds, folder, references, workers, root=".", progress=print, commit="unknown"):
     """Every seed's row, and the wall time of the runs that made them summed over restarts with the commits they
-    ran at; a finished sample is read back, and a failed one stops the run with its seed and log."""
+    ran at; a finished sample of the same deck, netlists and references is read back, a stale one is run again,
+    and a failed one stops the run with its seed and log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # digests of the present deck, netlists and references
+    sizing = design.load(Path(root, "design/sizing.toml"))
+    netlists = "".join(path.read_text() for path in runner.netlist_paths(NETLIST, root))
+    made_by = {seed: digest(corner, seed, references, sizing, netlists, root) for seed in seeds}
+
+    # The timing record is started afresh when the deck without mismatch, the netlists or the references
+    # change, so that the time and commits of stale samples are not reported with the new ones.
     timing = folder / "timing.json"
-    record = json.loads(timing.read_text()) if timing.is_file() else {"seconds": 0.0, "commits": []}
+    setup = digest(corner, None, references, sizing, netlists, root)
+    record = json.loads(timing.read_text()) if timing.is_file() else {}
+    if record.get("digest") != setup:
+        record = {"digest": setup, "seconds": 0.0, "commits": []}
+
     rows = {}
     missing = []
     for seed in seeds:
-        row = finished(folder / f"seed_{seed}")
+        row = finished(folder / f"seed_{seed}", made_by[seed])
         if row is None:
             missing.append(seed)
         else:
             rows[seed] = row
-    progress(f"{corner.name}: {len(rows)} of {len(seeds)} samples already finished")
+    stale = sum(1 for seed in missing if (folder / f"seed_{seed}" / "figures.json").is_file())
+    progress(f"{corner.name}: {len(rows)} of {len(seeds)} samples already finished, {stale} stale ones to run again")
     started = time.monotonic()
-    arguments = {seed: (corner, seed, folder / f"seed_{seed}", references, root) for seed in missing}
+    arguments = {seed: (corner, seed, folder / f"seed_{seed}", references, root, made_by[seed]) for seed in missing}
     rows.update(runner.parallel(_run, arguments, workers, MonteCarloError, progress, corner.name, reports=20))
     if missing:
         record["seconds"] += time.monotonic() - started
@@ -238,7 +267,8 @@ def main(argv=None):
         lines = report(rows_by_corner, nominal, timings, command, arguments.csv, arguments.picture)
         lines += model_lines(arguments.csv)
         Path(arguments.report).write_text("\n".join(lines) + "\n")
-    except (spec.SpecError, runner.RunError, MonteCarloError, drvmodel.DrvModelError, OSError) as error:
+    except (spec.SpecError, design.SizingError, runner.RunError, runner.spice.SpiceError, MonteCarloError,
+            drvmodel.DrvModelError, OSError) as error:
         print(f"garvis.montecarlo: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -10,14 +10,18 @@ TAP_PORTS = ("VDD", "VSS")
 
 
 def core_devices(supply):
-    """The 6T core as name, device, drain, gate, source, body; the pull-ups' sources on supply."""
+    """The 6T core as name, device, drain, gate, source, body; the pull-ups' sources on supply.
+
+    A seed draws each device's mismatch in netlist order, so the devices are listed in the order that
+    Magic extracts them, and one seed is one cell on the schematic and on the extracted netlist.
+    """
     return (
-        ("XPU1", "pu", "Q", "QB", supply, "VPB"),
-        ("XPD1", "pd", "Q", "QB", "VSS", "VNB"),
-        ("XAX1", "ax", "BL", "WL", "Q", "VNB"),
-        ("XPU2", "pu", "QB", "Q", supply, "VPB"),
-        ("XPD2", "pd", "QB", "Q", "VSS", "VNB"),
         ("XAX2", "ax", "BLB", "WL", "QB", "VNB"),
+        ("XAX1", "ax", "BL", "WL", "Q", "VNB"),
+        ("XPD2", "pd", "QB", "Q", "VSS", "VNB"),
+        ("XPD1", "pd", "Q", "QB", "VSS", "VNB"),
+        ("XPU2", "pu", "QB", "Q", supply, "VPB"),
+        ("XPU1", "pu", "Q", "QB", supply, "VPB"),
     )
 
 

@@ -101,7 +101,8 @@ def retention(folder):
 def gap(folder):
     """Bitcell DRV from both states, the lowest canary set's DRV by the 2-of-3 vote, and their gap.
 
-    Each cell's own figure is printed too, so that a second method can be set on it.
+    Each cell's own figure is printed too, so that a second method can be set on it. A bitcell that holds
+    both states down to the bottom of its bracket is given the bottom.
     """
     figures = {}
     resolution = resolution_mv("gap_bitcell", "gap_steps")
@@ -109,7 +110,11 @@ def gap(folder):
     figures.update((f"bitcell_state{state}_mv", value) for state, value in states.items() if value is not None)
     bitcell = measure.replica_drv(states.values())
     if bitcell is None:
-        raise measure.MeasureError("the bitcell holds both states down to the bottom of the bracket")
+        # a well-balanced cell can keep both states below the bracket at the cold corners; its bottom is
+        # written as the bitcell's DRV, a bound that reads the gap smaller than it is
+        bitcell = float(benches.SETTINGS["gap_bitcell_bottom_mv"])
+        print(f"gap: the bitcell holds both states down to {bitcell:g} mV, the bottom of its bracket, so its DRV "
+              "is written as that bound", file=sys.stderr)
     resolution = resolution_mv("gap_canary", "gap_steps")
     replicas = []
     for replica in range(1, benches.SETTINGS["replicas"] + 1):

@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .benches import SETTINGS
+
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CANARY_ROW = "canary_drv"
 BITCELL_ROW = "bitcell_drv_corners"
@@ -56,6 +58,7 @@ class StrictGap:
     limit_mv: float
     worst_sample_mv: float = math.nan   # the least gap of one sample, its set less its own bitcell
     mean_3sigma_mv: float = math.nan    # the mean of those gaps less three sample standard deviations
+    bounds: int = 0                     # bitcells written as the bottom of their bracket
 
     @property
     def gap_mv(self):
@@ -208,8 +211,14 @@ def strict_gap(corner, netlist, rows, expected, limit_mv):
                           f"{BITCELL_ROW} {len(bitcells)}; they must come from the same runs")
     paired = [sets[sample] - bitcells[sample] for sample in sorted(sets)]
     spread = statistics.stdev(paired) if len(paired) > 1 else math.nan
+    bounds = sum(1 for value in bitcells.values() if value <= BITCELL_BOTTOM_MV + PRINTED_MV)
     return StrictGap(corner, netlist, min(sets.values()), max(bitcells.values()), len(sets), expected, limit_mv,
-                     min(paired), statistics.mean(paired) - 3 * spread)
+                     min(paired), statistics.mean(paired) - 3 * spread, bounds)
+
+
+# a bitcell that holds both states through the gap bench's bracket is written as its bottom
+BITCELL_BOTTOM_MV = SETTINGS["gap_bitcell_bottom_mv"]
+PRINTED_MV = 0.005
 
 
 def strict_gaps(values, limits):
@@ -287,7 +296,16 @@ def markdown(gaps, limits, source, commit, run="`garvis report`"):
     ]
     if missing:
         lines += [f"{len(missing)} of the {len(limits.corners)} corners were not run.", ""]
-    return "\n".join(lines + table(gaps, limits)) + "\n"
+    lines += table(gaps, limits) + [""]
+    bounded = [gap for gap in gaps if gap.bounds]
+    if bounded:
+        lines += [" ".join(f"At {gap.corner} on the {gap.netlist} netlist, {gap.bounds} of {gap.samples} bitcells "
+                           "held both states down to the bottom of the gap bench's bracket." for gap in bounded)
+                  + f" Each is written as {BITCELL_BOTTOM_MV:g} mV, a bound that reads its gap smaller than it is."]
+    else:
+        lines += [f"No bitcell held both states down to {BITCELL_BOTTOM_MV:g} mV, the bottom of the gap bench's "
+                  "bracket."]
+    return "\n".join(lines) + "\n"
 
 
 def commit_of(folder="."):

@@ -88,6 +88,18 @@ def comparisons(signoff, garvis, limits):
     return lines
 
 
+def every_figure(signoff, garvis):
+    """(row, corner, sample, sign-off mV, garvis mV) for every figure of sign-off's that garvis also has."""
+    found = []
+    for (row, corner, sample), value in sorted(signoff.items()):
+        bench = "drv" if row == "drv_mc" else ROWS.get(row)
+        if bench and (bench, corner, sample) in garvis:
+            found.append((row, corner, sample, value, garvis[(bench, corner, sample)]))
+    if not found:
+        raise BenchmarkError("the two runs have no figure in common")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="runs/benchmark.md")
@@ -104,9 +116,13 @@ def main(argv=None):
                     "--values", str(folder / "values.csv")]
     garvis_s = timed(characterise, folder / "garvis.log")
 
-    rows = comparisons(signoff_values(SIGNOFF_VALUES), garvis_values(folder / "values.csv"), limits)
+    signoff, garvis = signoff_values(SIGNOFF_VALUES), garvis_values(folder / "values.csv")
+    rows = comparisons(signoff, garvis, limits)
+    common = every_figure(signoff, garvis)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    worst = max(abs(garvis - signoff) for _, _, signoff, garvis in rows)
+    row, corner, sample, first, second = max(common, key=lambda item: abs(item[4] - item[3]))
+    worst = abs(second - first)
+    where = f"{corner} sample {sample}" if sample else corner
     lines = ["# Sizer runs against sign-off's", "",
              f"Made by `make benchmark` (runs/benchmark.py) at commit {commit}, one command after the other on the "
              "same machine, each with every core. Both ran bench hold, read, write and drv at the 15 corners "
@@ -120,7 +136,9 @@ def main(argv=None):
     lines += [f"| {row} | {where} | {signoff:.2f} | {garvis:.2f} | {garvis - signoff:+.2f} |"
               for row, where, signoff, garvis in rows]
     verdict = "within" if worst <= AGREEMENT_MV else "outside"
-    lines += ["", f"The largest difference is {worst:.2f} mV, {verdict} the {AGREEMENT_MV:g} mV allowed."]
+    lines += ["", f"The table shows each row at tt_27 and at its worst corner, and the worst DRV sample. All "
+              f"{len(common)} figures that the two runs have in common were compared, and the largest difference is "
+              f"{worst:.2f} mV ({row} at {where}), {verdict} the {AGREEMENT_MV:g} mV allowed."]
     Path(arguments.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0 if worst <= AGREEMENT_MV else 1

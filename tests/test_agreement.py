@@ -36,6 +36,16 @@ def test_state_found_by_one_bench_only_fails():
         agreement.bitcell("tt_27", 2, gap, retention, {"drv_mv": 299.5})
 
 
+@pytest.mark.parametrize("extracted, agrees", [((301.99, 603.0), (True, True)), ((302.01, 603.01), (False, False))])
+def test_gap_netlists_compare_the_bitcell_and_the_set(extracted, agrees):
+    schematic = {"bitcell_drv_mv": 300.0, "canary_drv_mv": 600.0}
+    figures = {"bitcell_drv_mv": extracted[0], "canary_drv_mv": extracted[1]}
+    rows = agreement.gap_netlists("ss_m40", 8, schematic, figures)
+
+    assert [(row.item, row.seed, row.limit_mv) for row in rows] == [("bitcell", 8, 2.0), ("lowest set", 8, 3.0)]
+    assert tuple(row.agrees for row in rows) == agrees
+
+
 def test_set_cells_leave_out_a_cell_held_to_the_bottom():
     figures = {"cell_3_1_mv": 610.0, "cell_2_0_mv": 590.0}
 

@@ -265,6 +265,20 @@ def test_gap_post_votes_the_set(signoff, capsys):
     assert float(figures["drv_gap_mv"]) == pytest.approx(260.0, abs=3.0)
 
 
+def test_gap_post_bounds_a_bitcell_held_below_the_bracket(signoff, capsys):
+    # ss_m40, sample 904120046 of a sign-off draw: the bitcell held both states at 50 mV
+    gap_records(signoff, (None, None), (600.0, 540.0, 30.0, 560.0, 500.0, 520.0))
+
+    assert post.main(["gap"]) == 0
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    bottom = benches.SETTINGS["gap_bitcell_bottom_mv"]
+    assert float(figures["bitcell_drv_mv"]) == bottom
+    assert float(figures["drv_gap_mv"]) == pytest.approx(float(figures["canary_drv_mv"]) - bottom)
+    assert "bitcell_state0_mv" not in figures and "bitcell_state1_mv" not in figures
+    assert f"down to {bottom:g} mV" in captured.err
+
+
 def test_gap_post_with_a_missing_cell(signoff, capsys):
     gap_records(signoff, (300.0, None), (600.0, 540.0, 30.0, 560.0, 500.0, 520.0))
     (signoff / "gap_c1r2.txt").unlink()

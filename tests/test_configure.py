@@ -237,6 +237,12 @@ def test_search_record(tmp_path):
     assert design.search_record("") == ("not recorded", "not recorded")
 
 
+def test_configuration_record():
+    text = '[configuration]\ncommand = "garvis configure"\ncommit = "abc1234"\n'
+    assert design.configuration_record(text) == ("garvis configure", "abc1234")
+    assert design.configuration_record("") == ("not recorded", "not recorded")
+
+
 def test_worst_case_supply():
     assert configure.worst_case_supply_mv({"tt_27": 280.0, "fs_125": 520.0}) == 570.0
     assert configure.worst_case_supply_mv({"fs_125": 520.0, "tt_27": 280.0}) == 570.0

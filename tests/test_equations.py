@@ -13,6 +13,9 @@ SWAPPED = dataclasses.replace(SIZING, pd=SIZING.ax, ax=SIZING.pd)
 # off the table's grid in W, so that its access ratio is interpolated
 WIDER = dataclasses.replace(SIZING, pd=design.Device(0.8, 0.15), ax=design.Device(0.45, 0.15),
                             pu=design.Device(0.6, 0.15))
+DOUBLED = {name: dataclasses.replace(SIZING, **{name: design.Device(2 * SIZING.device(name).w, SIZING.device(name).l)})
+           for name in ("pd", "pu")}
+TRIP_CORNERS = ("tt_27", "fs_125")
 NFET, PFET = devices.MODELS
 
 
@@ -64,6 +67,29 @@ def bench(tmp_path_factory, kit):
         return found[key]
 
     return run
+
+
+@pytest.fixture(scope="module")
+def trip_table(tmp_path_factory, kit):
+    """The device table with fits at the doubled widths above its top, at the corners of the trip shifts.
+
+    The table's top width is fitted again beside them and must read as the table does.
+    """
+    base = devices.load()
+    top = base.widths_um[-1]
+    widths = [top, *sorted({cell.device(name).w for name, cell in DOUBLED.items() if cell.device(name).w > top})]
+    grid = [(w, l) for w in widths for l in base.lengths_um]
+    grids = {}
+    for corner in TRIP_CORNERS:
+        process, temp = devices.corner_conditions(corner)
+        for model in devices.MODELS:
+            rows = devices.characterize(model, process, temp, tmp_path_factory.mktemp(f"fit_{corner}"), grid)
+            fitted = np.array([dataclasses.astuple(params) for *_, params in rows])
+            fitted = fitted.reshape(len(widths), len(base.lengths_um), -1)
+            if fitted[0, :, :-1] != pytest.approx(base.grids[model, corner][-1, :, :-1], rel=1e-4):
+                pytest.fail(f"{model} at {corner}: the fits at W = {top:g} um differ from {base.path}")
+            grids[model, corner] = np.concatenate([base.grids[model, corner], fitted[1:]])
+    return devices.Table(tuple(base.widths_um) + tuple(widths[1:]), base.lengths_um, grids, base.path)
 
 
 def read_disturb_mv(folder):
@@ -203,6 +229,12 @@ def test_swapping_pd_and_ax_moves_the_read_figures():
     assert equations.read_disturb_mv(SWAPPED, "tt_27") > equations.read_disturb_mv(SIZING, "tt_27") + 100
 
 
+def test_trip_fails_where_both_devices_are_off():
+    # at ss_m40 the fitted thresholds of PD and PU are 0.881 and 0.973 V
+    with pytest.raises(equations.EquationError, match="thresholds of PD and PU add up to 1.854 V"):
+        equations.inverter_trip_mv(SIZING, "ss_m40")
+
+
 def test_read_margin_is_trip_less_disturb():
     margin = equations.inverter_trip_mv(SIZING, "fs_m40") - equations.read_disturb_mv(SIZING, "fs_m40")
 
@@ -249,6 +281,34 @@ def test_inverter_trip_against_the_hold_bench(bench):
     _, folder = bench("hold", "tt_27")
 
     assert equations.inverter_trip_mv(SIZING, "tt_27") == pytest.approx(hold_trip_mv(folder), rel=0.1)
+
+
+# Trip shifts of the cell with PD or PU twice as wide, against the hold bench: at fs_125 the estimate
+# moves -56.9 and +47.8 mV where the bench moves -76.8 and +54.5 mV, and a doubled PD current in the
+# trip equation would give -41.7 and +34.2 mV, both outside the window. The doubled PD, 1.3 um, lies
+# above the device table, so trip_table fits it.
+TT_27_TRIP_MISS = ("at the tt_27 trip both devices sit under the floor of their fits (FIT_FLOOR in garvis/devices.py): "
+                   "PD's gate at 839 mV against 900 mV, PU's at 961 against 975 mV, where the fitted currents fall "
+                   "too steeply; the estimate moves -20.3 mV with PD doubled and +30.2 mV with PU doubled, against "
+                   "-43.0 and +50.0 mV in the hold bench")
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param("tt_27", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=TT_27_TRIP_MISS)),
+    "fs_125"])
+@pytest.mark.parametrize("name, sign", [("pd", -1), ("pu", 1)])
+def test_trip_shift_of_a_doubled_device_against_the_hold_bench(bench, trip_table, corner, name, sign):
+    _, cell_folder = bench("hold", corner)
+    _, doubled_folder = bench("hold", corner, DOUBLED[name])
+    simulated_mv = hold_trip_mv(doubled_folder) - hold_trip_mv(cell_folder)
+    estimated_mv = (equations.inverter_trip_mv(DOUBLED[name], corner, trip_table)
+                    - equations.inverter_trip_mv(SIZING, corner, trip_table))
+
+    # the bench's own direction fails outright rather than as the listed miss
+    if np.sign(simulated_mv) != sign:
+        pytest.fail(f"{doubled_folder}: {name} doubled moves the bench's trip {simulated_mv:+.1f} mV")
+    assert np.sign(estimated_mv) == sign
+    assert abs(estimated_mv - simulated_mv) <= abs(simulated_mv) / 3, (estimated_mv, simulated_mv)
 
 
 # The write estimate reads under the bench, since the latch regenerates before the node reaches the

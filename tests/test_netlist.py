@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from garvis import design, layout, netlist
+from garvis import design, layout, netlist, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "sizing.toml"
@@ -102,3 +102,42 @@ def test_committed_netlist_is_current(monkeypatch, cell):
     expected = netlist.CELLS[cell](design.load("design/sizing.toml"))
 
     assert (ROOT / "cells" / f"{cell}.spice").read_text() == expected
+
+
+# one seed, one cell
+
+def extracted_order(cell):
+    """Device models and sizes of the extracted cell, in the order that Magic lists them."""
+    text = (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            sizes = {key.lower(): value for key, value in (field.split("=") for field in fields[6:])}
+            rows.append((fields[5], float(sizes["w"]), float(sizes["l"])))
+    return rows
+
+
+@pytest.mark.parametrize("cell", ["garvis_bitcell", "garvis_canary"])
+def test_devices_are_listed_as_magic_extracts_them(cell):
+    # the draws follow the device order, so a model or a size out of step means another cell for the seed
+    schematic = [(fields[5], float(fields[6][2:]), float(fields[7][2:]))
+                 for fields in map(str.split, netlist.CELLS[cell](design.load(ROOT / "design" / "sizing.toml"))
+                                   .splitlines()) if fields and fields[0].startswith("X")]
+
+    assert schematic == extracted_order(cell)
+
+
+def test_one_seed_draws_one_bitcell_on_both_netlists(tmp_path, kit):
+    # seed 47 at tt_27 read 288.48 mV on the schematic and 255.43 mV extracted while the orders differed
+    found = {name: runner.bracketed_drv(tmp_path / name, "tt", 27, 47, netlist=name, root=ROOT)["drv_mv"]
+             for name in ("schematic", "extracted")}
+
+    assert found["schematic"] == pytest.approx(found["extracted"], abs=0.1), found
+
+
+def test_one_seed_draws_one_canary_set_on_both_netlists(tmp_path, kit):
+    found = {name: runner.simulate("gap", tmp_path / name, "tt", 27, 47, netlist=name, root=ROOT)
+             for name in ("schematic", "extracted")}
+
+    assert found["schematic"]["canary_drv_mv"] == pytest.approx(found["extracted"]["canary_drv_mv"], abs=0.1), found

@@ -341,3 +341,25 @@ def test_report_command_needs_no_sizing_file(tmp_path, monkeypatch, capsys):
 
     assert status == 0
     assert "the values of the CI run at commit abc1234" in out.read_text()
+
+
+# bitcells held below the gap bench's bracket
+
+def test_a_bitcell_at_the_bracket_bottom_is_named_as_a_bound(tmp_path, limits):
+    bottom = report.BITCELL_BOTTOM_MV
+    lines = sample("ss_m40", 1, bottom, 340.0) + sample("ss_m40", 2, 180.0, 350.0)
+    [gap] = gaps_of(tmp_path, lines, limits)
+
+    assert gap.bounds == 1
+    assert gap.worst_sample_mv == pytest.approx(170.0)
+    text = report.markdown([gap], limits, "values.csv", "abc1234")
+    assert "At ss_m40 on the layout netlist, 1 of 2 bitcells held both states down to the bottom" in text
+    assert f"written as {bottom:g} mV, a bound" in text
+
+
+def test_a_bitcell_just_above_the_bracket_bottom_is_a_figure(tmp_path, limits):
+    lines = sample("ss_m40", 1, report.BITCELL_BOTTOM_MV + 0.01, 340.0) + sample("ss_m40", 2, 180.0, 350.0)
+    [gap] = gaps_of(tmp_path, lines, limits)
+
+    assert gap.bounds == 0
+    assert "No bitcell held both states down to" in report.markdown([gap], limits, "values.csv", "abc1234")
