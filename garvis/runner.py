@@ -183,11 +183,19 @@ def bracketed_drv(folder, process, temp, seed=None, netlist="schematic", sizing=
     """Bench drv's figure from a coarse run of its deck and fine runs of the sign-off grid around the crossing.
 
     The fine runs cover every grid point from the one above the first crossing's upper point down to its lower
-    point, so the interpolation sees the same points as a run of the whole grid.
+    point, so the interpolation sees the same points as a run of the whole grid. A cell whose lobes are both open
+    at the grid's foot is given the foot, and held_at_bottom names both states.
     """
     passes = _Passes(fresh(folder), process, temp, seed, netlist, sizing, root, timeout, variables)
     coarse = passes.coarse(DRV_TOPS_MV[0])
-    return {"drv_mv": _bracketed(passes, coarse, benches.drv_grid_mv(), min, "drv")}
+    grid = benches.drv_grid_mv()
+    # a cell that holds both states down to the grid's foot has its DRV under the grid, and the foot is
+    # written as a bound on the safe side once a run at the sign-off resolution agrees
+    if all(min(lobes) > 0 for lobes in coarse.values()):
+        passes.fine(grid[-2], grid[-1])
+        if all(min(lobes) > 0 for lobes in passes.exact.values()):
+            return {"drv_mv": float(grid[-1]), "held_at_bottom": [0, 1]}
+    return {"drv_mv": _bracketed(passes, coarse, grid, min, "drv"), "held_at_bottom": []}
 
 
 def bracketed_states(folder, process, temp, seed=None, netlist="schematic", sizing=None, root=".", timeout=7200,
@@ -195,7 +203,7 @@ def bracketed_states(folder, process, temp, seed=None, netlist="schematic", sizi
     """Each written state's DRV, where its own lobe of the butterfly closes, by the method of bracketed_drv.
 
     The coarse pass starts higher, up to the last of tops_mv, until both lobes are open at its top. A state
-    still open at the grid's foot is given the foot, and is named in held_at_bottom.
+    still open at the grid's foot is given the foot, a bound on the safe side, and is named in held_at_bottom.
     """
     passes = _Passes(fresh(folder), process, temp, seed, netlist, sizing, root, timeout, variables)
     for top_mv in tops_mv:
@@ -214,8 +222,6 @@ def bracketed_states(folder, process, temp, seed=None, netlist="schematic", sizi
             held.append(state)
             continue
         states.append(_bracketed(passes, coarse, grid, lambda lobes, state=state: lobes[state], f"state {state}"))
-    if len(held) == 2:
-        raise RunError(f"drv: both lobes are open down to {bottom_mv:g} mV, see {passes.folder}")
     return {"state0_mv": states[0], "state1_mv": states[1], "drv_mv": max(states), "top_mv": top_mv,
             "held_at_bottom": held}
 

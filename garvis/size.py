@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, design, equations, layout
+from . import benches, characterise, design, equations, layout
 from .characterise import Job
 
 # SEARCH GRID
@@ -352,6 +352,11 @@ def search_table(result, limits, command, commit, samples=SAMPLES):
         lines.append(f'{name}_tail = {{ mv = {value:.2f}, where = "{corner}", '
                      f"margin_pct = {100 * limits.row(name).margin(value):.1f} }}")
     lines += ["", "# bench drv without mismatch at each corner, reported and not scored"]
+    foot = benches.drv_grid_mv()[-1]
+    held = [corner for corner, value in drv_by_corner(chosen, limits).items() if value == foot]
+    if held:
+        lines.append(f"# at {', '.join(held)} the cell holds both states down to the grid's foot, so {foot} mV is "
+                     "a bound")
     lines.append("drv_nominal_mv = { " + ", ".join(f"{corner} = {value:.2f}"
                                                    for corner, value in drv_by_corner(chosen, limits).items()) + " }")
     return "\n".join(lines) + "\n"

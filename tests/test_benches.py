@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from garvis import benches, design, measure, post
+from garvis import benches, design, measure, post, runner
 
 FORWARD = "0 1.8\n0.3 1.8\n1.2 0\n1.8 0\n"
 REVERSE = "0 1.8\n0.45 1.8\n1.35 0\n1.8 0\n"
@@ -330,3 +330,13 @@ def test_canary_post_with_a_missing_set(signoff, capsys):
 
     assert post.main(["canary"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_gap_bounds_the_bitcell_of_sample_904120046_at_ss_m40(tmp_path, kit):
+    # a draw of sign-off's seed 90412: the bitcell keeps both states at 50 mV, the bottom of its bracket,
+    # and the run had voided the gap rows
+    figures = runner.simulate("gap", tmp_path / "gap", "ss", -40, 904120046)
+
+    assert figures["bitcell_drv_mv"] == benches.SETTINGS["gap_bitcell_bottom_mv"]
+    assert "bitcell_state0_mv" not in figures and "bitcell_state1_mv" not in figures
+    assert figures["drv_gap_mv"] == pytest.approx(figures["canary_drv_mv"] - figures["bitcell_drv_mv"])

@@ -105,6 +105,23 @@ def test_a_crossing_that_never_settles_fails(tmp_path, passes, monkeypatch):
         runner.bracketed_drv(tmp_path / "run", "tt", 27)
 
 
+def test_a_cell_held_below_the_grid_gets_the_foot_as_a_bound(tmp_path, passes):
+    # build/size candidate 42 at ss_m40: the size search stopped on this void search
+    calls = passes(snm_mv(40.0))
+    figure = runner.bracketed_drv(tmp_path / "run", "ss", -40)
+
+    assert figure == {"drv_mv": 50.0, "held_at_bottom": [0, 1]}
+    assert calls[1] == {"drv_top_mv": 60, "drv_bottom_mv": 50}
+
+
+def test_a_cell_that_closes_just_above_the_foot_gets_a_figure(tmp_path, passes):
+    passes(snm_mv(51.0))
+    figure = runner.bracketed_drv(tmp_path / "run", "ss", -40)
+
+    assert figure["drv_mv"] == pytest.approx(51.0)
+    assert figure["held_at_bottom"] == []
+
+
 def test_a_cell_that_never_holds_voids_the_bracketed_drv(tmp_path, passes):
     passes(snm_mv(900.0))
     with pytest.raises(runner.RunError, match="void search"):
@@ -166,5 +183,5 @@ def test_a_state_open_down_to_the_foot_is_given_the_foot(tmp_path, lobes):
 
     assert (figures["state0_mv"], figures["state1_mv"], figures["held_at_bottom"]) == (pytest.approx(243.0), 50.0, [1])
     lobes(-100.0, -120.0)
-    with pytest.raises(runner.RunError, match="both lobes are open down to 50 mV"):
-        runner.bracketed_states(tmp_path / "run", "tt", 27)
+    figures = runner.bracketed_states(tmp_path / "run2", "tt", 27)
+    assert (figures["drv_mv"], figures["held_at_bottom"]) == (50.0, [0, 1])
