@@ -219,7 +219,8 @@ read 156 mV low, and with seed 1 the cell still holds ``Q`` = 0 at 50 mV, the
 bottom of the bracket. The retention search bisects the same instance from
 both written states and keeps the higher supply.
 ``test_drv_is_the_weaker_state_for_seeds_skewed_each_way`` covers a seed
-whose weaker state is 0 (seed 2) and one whose weaker state is 1 (seed 6).
+whose weaker state is 0 and one whose weaker state is 1 (seeds 5 and 2 on the
+present cell).
 Bench ``gap`` takes its bitcell DRV the same way: it bisects the bitcell from
 each written state in its own pass and keeps the higher supply, and the
 agreement matrix compares each state's figure with bench ``retention``'s

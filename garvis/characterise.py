@@ -32,7 +32,7 @@ class Job:
 def cells(sizing, folder):
     """A root for the runs with the cell netlists of this sizing, so no run reads cells/ of the project."""
     folder = Path(folder)
-    netlist.write_all(sizing, folder / "cells")
+    netlist.write_extracted_order(sizing, folder / "cells", folder / "order")
     return folder
 
 

@@ -75,7 +75,13 @@ def main(argv=None):
         return 1
 
     if arguments.command == "netlists":
-        for path in netlist.write_all(sizing):
+        from . import extract
+        try:
+            written = netlist.write_extracted_order(sizing)
+        except extract.ExtractError as error:
+            print(f"garvis: {error}", file=sys.stderr)
+            return 1
+        for path in written:
             print(path)
     elif arguments.command == "benches":
         for path in benches.write_all(sizing):

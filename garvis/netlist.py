@@ -10,23 +10,20 @@ TAP_PORTS = ("VDD", "VSS")
 
 
 def core_devices(supply):
-    """The 6T core as name, device, drain, gate, source, body; the pull-ups' sources on supply.
-
-    A seed draws each device's mismatch in netlist order, so the devices are listed in the order that
-    Magic extracts them, and one seed is one cell on the schematic and on the extracted netlist.
-    """
+    """The 6T core as name, device, drain, gate, source, body; the pull-ups' sources on supply."""
     return (
-        ("XAX2", "ax", "BLB", "WL", "QB", "VNB"),
-        ("XAX1", "ax", "BL", "WL", "Q", "VNB"),
-        ("XPD2", "pd", "QB", "Q", "VSS", "VNB"),
-        ("XPD1", "pd", "Q", "QB", "VSS", "VNB"),
-        ("XPU2", "pu", "QB", "Q", supply, "VPB"),
         ("XPU1", "pu", "Q", "QB", supply, "VPB"),
+        ("XPD1", "pd", "Q", "QB", "VSS", "VNB"),
+        ("XAX1", "ax", "BL", "WL", "Q", "VNB"),
+        ("XPU2", "pu", "QB", "Q", supply, "VPB"),
+        ("XPD2", "pd", "QB", "Q", "VSS", "VNB"),
+        ("XAX2", "ax", "BLB", "WL", "QB", "VNB"),
     )
 
 
 BITCELL_DEVICES = core_devices("VDD")
 CANARY_DEVICES = core_devices("VVDD") + (("XMH", "header", "VVDD", "VCTRL", "VDD", "VPB"),)
+CELL_DEVICES = {"garvis_bitcell": BITCELL_DEVICES, "garvis_canary": CANARY_DEVICES}
 
 
 def _banner(sizing):
@@ -47,27 +44,37 @@ def device_line(name, kind, drain, gate, source, body, sizing, junction=None):
     return line
 
 
-def _devices(rows, sizing):
-    """Device lines with the drain and source geometry of the drawn core."""
+def _devices(rows, sizing, order=None):
+    """Device lines with the drain and source geometry of the drawn core, in order where it names them.
+
+    A seed draws each device's mismatch in netlist order, so the netlists that the benches run list the
+    devices in the order that Magic extracts them from the same layout (garvis.extract), and one seed is then
+    one cell on the schematic and on the extracted netlist.
+    """
     junctions = layout.junctions(sizing)
+    if order is not None:
+        by_name = {row[0]: row for row in rows}
+        if sorted(order) != sorted(by_name):
+            raise ValueError(f"the device order {order} does not name the devices {sorted(by_name)}")
+        rows = [by_name[name] for name in order]
     return [device_line(*row, sizing, junctions.get(row[0])) for row in rows]
 
 
-def bitcell(sizing):
+def bitcell(sizing, order=None):
     lines = [f".subckt garvis_bitcell {' '.join(BITCELL_PORTS)}"]
-    lines += _devices(BITCELL_DEVICES, sizing)
+    lines += _devices(BITCELL_DEVICES, sizing, order)
     lines.append(".ends garvis_bitcell")
     return _banner(sizing) + "\n".join(lines) + "\n"
 
 
-def canary(sizing):
+def canary(sizing, order=None):
     lines = [f".subckt garvis_canary {' '.join(CANARY_PORTS)}"]
-    lines += _devices(CANARY_DEVICES, sizing)
+    lines += _devices(CANARY_DEVICES, sizing, order)
     lines.append(".ends garvis_canary")
     return _banner(sizing) + "\n".join(lines) + "\n"
 
 
-def tap(sizing):
+def tap(sizing, order=None):
     # the ties are wires in LVS, so the tap holds no device
     return (_banner(sizing) + f".subckt garvis_tap {' '.join(TAP_PORTS)}\n"
             ".ends garvis_tap\n")
@@ -76,12 +83,20 @@ def tap(sizing):
 CELLS = {"garvis_bitcell": bitcell, "garvis_canary": canary, "garvis_tap": tap}
 
 
-def write_all(sizing, folder="cells"):
+def write_all(sizing, folder="cells", orders=None):
+    """The cell netlists; orders maps a cell to its device names in the order to list them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    orders = orders or {}
     written = []
     for name, generator in CELLS.items():
         path = folder / f"{name}.spice"
-        path.write_text(generator(sizing))
+        path.write_text(generator(sizing, orders.get(name)))
         written.append(path)
     return written
+
+
+def write_extracted_order(sizing, folder="cells", work="build/order"):
+    """The cell netlists with their devices in the order that Magic extracts them from sizing's layout."""
+    from . import extract
+    return write_all(sizing, folder, extract.device_orders(sizing, work))

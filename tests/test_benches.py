@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from garvis import benches, design, measure, post, runner
+from garvis import benches, characterise, design, measure, post, runner
 
 FORWARD = "0 1.8\n0.3 1.8\n1.2 0\n1.8 0\n"
 REVERSE = "0 1.8\n0.45 1.8\n1.35 0\n1.8 0\n"
@@ -333,9 +333,12 @@ def test_canary_post_with_a_missing_set(signoff, capsys):
 
 
 def test_gap_bounds_the_bitcell_of_sample_904120046_at_ss_m40(tmp_path, kit):
-    # a draw of sign-off's seed 90412: the bitcell keeps both states at 50 mV, the bottom of its bracket,
-    # and the run had voided the gap rows
-    figures = runner.simulate("gap", tmp_path / "gap", "ss", -40, 904120046)
+    # a draw of sign-off's seed 90412 on the cell of commit 1d329c2, whose netlists list their devices as
+    # Magic extracts them: the bitcell keeps both states at 50 mV, the bottom of its bracket, and the run
+    # had voided the gap rows
+    sizing = design.load(Path(__file__).parent / "cases" / "sized_1d329c2.toml")
+    root = characterise.cells(sizing, tmp_path / "root")
+    figures = runner.simulate("gap", tmp_path / "gap", "ss", -40, 904120046, sizing=sizing, root=root)
 
     assert figures["bitcell_drv_mv"] == benches.SETTINGS["gap_bitcell_bottom_mv"]
     assert "bitcell_state0_mv" not in figures and "bitcell_state1_mv" not in figures

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from garvis import design, layout, netlist, runner
+from garvis import design, extract, layout, netlist, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "sizing.toml"
@@ -95,13 +95,13 @@ def test_layout_refuses_unequal_gate_lengths(sizing):
         layout.bitcell(sizing)
 
 
-@pytest.mark.parametrize("cell", sorted(netlist.CELLS))
-def test_committed_netlist_is_current(monkeypatch, cell):
+def test_committed_netlists_are_current(monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
 
-    expected = netlist.CELLS[cell](design.load("design/sizing.toml"))
+    written = netlist.write_extracted_order(design.load("design/sizing.toml"), tmp_path / "cells", tmp_path / "order")
 
-    assert (ROOT / "cells" / f"{cell}.spice").read_text() == expected
+    for path in written:
+        assert (ROOT / "cells" / path.name).read_text() == path.read_text(), path.name
 
 
 # one seed, one cell
@@ -122,8 +122,8 @@ def extracted_order(cell):
 def test_devices_are_listed_as_magic_extracts_them(cell):
     # the draws follow the device order, so a model or a size out of step means another cell for the seed
     schematic = [(fields[5], float(fields[6][2:]), float(fields[7][2:]))
-                 for fields in map(str.split, netlist.CELLS[cell](design.load(ROOT / "design" / "sizing.toml"))
-                                   .splitlines()) if fields and fields[0].startswith("X")]
+                 for fields in map(str.split, (ROOT / "cells" / f"{cell}.spice").read_text().splitlines())
+                 if fields and fields[0].startswith("X")]
 
     assert schematic == extracted_order(cell)
 
@@ -141,3 +141,34 @@ def test_one_seed_draws_one_canary_set_on_both_netlists(tmp_path, kit):
              for name in ("schematic", "extracted")}
 
     assert found["schematic"]["canary_drv_mv"] == pytest.approx(found["extracted"]["canary_drv_mv"], abs=0.1), found
+
+
+EXTRACTED = """X0 BLB WL qb VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.55 l=0.18
+X1 q WL BL VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.55 l=0.18
+X2 qb q VSS VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.7 l=0.15
+X3 qb q VDD VPB sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+X4 VSS qb q VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.7 l=0.15
+X5 VDD qb q VPB sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+"""
+
+
+def test_extracted_order_names_each_device_by_its_nets():
+    # drain and source may come either way round, as Magic writes them
+    assert extract.order_of(EXTRACTED, netlist.BITCELL_DEVICES, "test") == (
+        "XAX2", "XAX1", "XPD2", "XPU2", "XPD1", "XPU1")
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXTRACTED.replace("X5 VDD qb q VPB sky130_fd_pr__pfet_01v8", "X5 VDD qb BL VPB sky130_fd_pr__pfet_01v8"),
+     "matches 0 schematic devices"),
+    ("\n".join(EXTRACTED.splitlines()[:5]), "are not the schematic's"),
+    (EXTRACTED + EXTRACTED.splitlines()[0].replace("X0", "X6") + "\n", "are not the schematic's"),
+], ids=["garbled", "missing", "repeated"])
+def test_an_extraction_that_does_not_match_fails(text, message):
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.order_of(text, netlist.BITCELL_DEVICES, "test")
+
+
+def test_an_order_that_does_not_name_the_devices_fails(sizing):
+    with pytest.raises(ValueError, match="does not name the devices"):
+        netlist.bitcell(sizing, ("XAX2", "XAX1"))

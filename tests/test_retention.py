@@ -23,8 +23,11 @@ def test_held_state_agrees_with_the_snm_zero(tmp_path, simulate, process, temp, 
     assert abs(held["drv_mv"] - butterfly["drv_mv"]) <= 2.0, (held, butterfly)
 
 
+# seed 5 loses its 0 state at 244.45 mV and its 1 at 96.28 mV, seed 2 its 1 at 209.99 and its 0 at 136.95 mV;
+# the seeds were 2 and 6 until the netlists listed their devices in Magic's order and the size search chose
+# PD 0.7/0.15 and AX 0.55/0.18 um
 @pytest.mark.parametrize("process, temp, seed, weaker, stronger", [
-    ("tt", 27, 2, 0, 1), ("tt", 27, 6, 1, 0),
+    ("tt", 27, 5, 0, 1), ("tt", 27, 2, 1, 0),
 ])
 def test_drv_is_the_weaker_state_for_seeds_skewed_each_way(tmp_path, simulate, process, temp, seed,
                                                             weaker, stronger):
@@ -37,10 +40,10 @@ def test_drv_is_the_weaker_state_for_seeds_skewed_each_way(tmp_path, simulate, p
 HANDPICKED = Path(__file__).parent / "cases" / "handpicked_sizing.toml"
 
 
-# seed 6 of the hand-picked cell and seed 1 of the searched one reach 513.45 and 516.53 mV at fs_125,
-# above the 500 mV top the DRV searches once had; the seeds were 8 and 7 until the netlists listed their
-# devices in Magic's order, which draws other cells
-@pytest.mark.parametrize("cell, seed", [("handpicked", 6), ("searched", 1)])
+# seed 8 of the hand-picked cell and seed 1 of the searched one reach 519.39 and 512.90 mV at fs_125, above
+# the 500 mV top the DRV searches once had; the searched cell's seed was 7 until its netlists listed their
+# devices in Magic's order and the size search chose PD 0.7/0.15 and AX 0.55/0.18 um
+@pytest.mark.parametrize("cell, seed", [("handpicked", 8), ("searched", 1)])
 def test_drv_above_500_mv_at_fs_125(tmp_path, cell, seed):
     root = Path(__file__).resolve().parents[1]
     sizing = None
