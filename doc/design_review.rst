@@ -219,7 +219,7 @@ read 156 mV low, and with seed 1 the cell still holds ``Q`` = 0 at 50 mV, the
 bottom of the bracket. The retention search bisects the same instance from
 both written states and keeps the higher supply.
 ``test_drv_is_the_weaker_state_for_seeds_skewed_each_way`` covers a seed
-whose weaker state is 0 and one whose weaker state is 1 (seeds 5 and 2 on the
+whose weaker state is 0 and one whose weaker state is 1 (seeds 2 and 7 on the
 present cell).
 Bench ``gap`` takes its bitcell DRV the same way: it bisects the bitcell from
 each written state in its own pass and keeps the higher supply, and the
@@ -863,3 +863,108 @@ all but 0.27 mV of its 50 mV guard band.
        over the leaking devices agree within 0.1% where the cell holds
        firmly and within 2.6% at fs_125 and 550 mV, where ``Q`` sits 11 mV
        above VSS and the sum assumes the rail.
+
+Repairs after a read of the sizer
+---------------------------------
+
+A read of the size search, the Monte Carlo and the DRV model, filed as an
+issue with each case reproduced on commit e1af211, found the first five cases
+below. A read of the documents found two stale texts, and a sign-off run on a
+new draw of samples voided the gap rows. One more case came up while the
+repairs were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - A seed draws each device's mismatch in netlist order, and the
+       schematic listed PU1, PD1, AX1, PU2, PD2, AX2 where Magic's
+       extraction lists AX2, AX1, PD2, PD1, PU2, PU1. Seed 47 at tt_27 read
+       288.48 mV on the schematic and 255.43 mV extracted, and its lowest
+       canary set 438.22 against 422.91 mV, so the size search scored
+       ``drv_mc`` on 50 other cells than the sign-off row.
+     - The netlists that the benches run list the devices in the order that
+       Magic extracts them from the same layout. A fixed order was tried
+       first and did not hold: with AX at L 0.18 um the extraction listed
+       PU2 before PD1, so ``garvis.extract`` draws each cell, extracts it with
+       Magic as sign-off does and takes the order from there, for the
+       committed cells and for every candidate of the size search.
+     - ``test_devices_are_listed_as_magic_extracts_them`` against sign-off's
+       own extraction, ``test_one_seed_draws_one_bitcell_on_both_netlists``
+       and ``test_one_seed_draws_one_canary_set_on_both_netlists`` (seed 47
+       at tt_27, within 0.1 mV), which failed on the old order with the
+       figures above, and the ``gap_netlists`` rows of ``runs/agreement.md``,
+       which compare bench ``gap``'s bitcell and lowest set on the two
+       netlists with mismatch at four corners.
+   * - S2
+     - No test saw a factor of 2 in the inverter trip equation: with PD's
+       current doubled the trip moved from 839.3 to 826.3 mV, and every test
+       of ``tests/test_equations.py`` still passed.
+     - A differential test against the hold bench, with PD and with PU
+       twice as wide. The trip equation now refuses a corner where the
+       fitted thresholds of PD and PU add up to more than VDD, because any
+       input in the band where both are off balances and the root was an
+       accident of the bracket (at ss_m40 it reversed the sign of the shift).
+     - ``test_trip_shift_of_a_doubled_device_against_the_hold_bench`` at
+       fs_125: -56.9 and +47.8 mV against the bench's -76.8 and +54.5 mV,
+       and a planted doubled PD current (-41.7 and +34.2 mV) fails both. At
+       tt_27 the equation moves -20.3 and +30.2 mV against -43.0 and
+       +50.0 mV, because both devices sit under the floor of their fits; the
+       two cases stay as strict expected failures, open as
+       ``garvis:sizer:trip_equation``. The equation tests are held to the
+       sizes of commit 1d329c2, on which these figures were measured.
+   * - S3
+     - ``make mc2000`` read a seed folder with a figures.json as finished
+       whatever netlist, sizing or reference supplies had made it.
+     - Each record keeps a digest of the rendered deck, the cell netlists and
+       the reference supplies, and a seed whose digest differs is run again.
+     - ``test_a_changed_netlist_runs_the_finished_samples_again``,
+       ``test_changed_references_run_the_finished_samples_again`` and
+       ``test_a_record_without_a_digest_is_stale``, each seen to fail on the
+       old code.
+   * - S4
+     - The benchmark's worst picks had no test with unequal values in both
+       orders, and no test called ``montecarlo.highest_nominal_corner``.
+     - Tests with the worst corner and the worst seed first and last.
+     - ``test_the_drv_corner_compared_is_the_highest_first_or_last``,
+       ``test_the_worst_drv_sample_is_compared_early_or_late`` and
+       ``test_the_highest_nominal_corner_is_found_first_or_last``; a ``min``
+       mutant and a first-or-last mutant each fail one of them.
+   * - S5
+     - ``make benchmark`` kept 9 of the 110 figures common to both runs,
+       while the open list and the section on the runs of the sizer said
+       that every figure agreed within 0.05 mV.
+     - The benchmark compares every common figure and says how many.
+     - ``test_every_common_figure_is_compared`` and ``runs/benchmark.md``.
+   * - S6
+     - Case 1 of the second review still called the gap bench unbuilt, and
+       the pull-down fault called 0.42 um the least width that nfet_01v8 is
+       binned for, while the kit's model cards bin it from 0.36 um at L 0.15.
+     - Case 1 names what covers it. The fault's texts say that 0.42 um is
+       the least width that the continuous models the project includes take
+       (at 0.36 and 0.39 um ngspice finds no model).
+     - The texts in this file, the patch and ``signoff/pending``.
+   * - S7
+     - With ``--seed 90412`` the gap bench's bitcell at ss_m40, sample
+       904120046, held both states at 50 mV, the bottom of its bracket, and
+       the post script raised, so the gap rows lost their value.
+     - Such a bitcell is written as the bracket's bottom, a bound that reads
+       the gap smaller than it is, with a note from the post script, and
+       ``garvis report`` names every such sample.
+     - ``test_gap_post_bounds_a_bitcell_held_below_the_bracket``,
+       ``test_gap_bounds_the_bitcell_of_sample_904120046_at_ss_m40`` on the
+       cell of commit 1d329c2, and the report's tests of a bitcell at and
+       just above the bottom.
+   * - S8
+     - The size search stopped when a leading candidate held both states
+       below the drv grid at ss_m40 (a void search at 50 mV).
+     - A cell that holds both states down to the grid's foot gets the foot
+       as a bound, in the size search and in the Monte Carlo, once a run at
+       the sign-off resolution agrees.
+     - ``test_a_cell_held_below_the_grid_gets_the_foot_as_a_bound`` and
+       ``test_a_cell_that_closes_just_above_the_foot_gets_a_figure``.

@@ -8,7 +8,9 @@ import pytest
 from garvis import design, devices, equations, measure, netlist, runner, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZING = design.load(ROOT / "design" / "sizing.toml")
+# the equations are held to the cell that the size search chose at commit 1d329c2, on which their figures
+# below were measured, so that a new choice of sizes does not move them
+SIZING = design.load(ROOT / "tests" / "cases" / "sized_1d329c2.toml")
 SWAPPED = dataclasses.replace(SIZING, pd=SIZING.ax, ax=SIZING.pd)
 # off the table's grid in W, so that its access ratio is interpolated
 WIDER = dataclasses.replace(SIZING, pd=design.Device(0.8, 0.15), ax=design.Device(0.45, 0.15),

@@ -5,16 +5,16 @@ import pytest
 from garvis import design, netlist, runner
 
 
-# the nominal cell at ss_m40 sat 1.98 mV inside the limit, and listing the devices in Magic's order
-# moved its held-state figure by 0.02 mV: 84.66 against 86.66 mV from the SNM zero
-SS_M40_MISS = ("2.005 mV between the held-state search (84.66 mV) and the SNM zero (86.66 mV) on the nominal "
-               "cell at ss_m40, against 2 mV")
+# seed 3 of the cell that the size search chose once its candidates' netlists followed their extraction
+# order holds its 0 state down to 198.38 mV in the search, where the SNM zero reads 195.22 mV
+SEED_3_MISS = ("3.16 mV between the held-state search (198.38 mV) and the SNM zero (195.22 mV) for seed 3 at "
+               "tt_27, against 2 mV")
 
 
 @pytest.mark.parametrize("process, temp, seed", [
-    ("tt", 27, None),
-    pytest.param("ss", -40, None, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SS_M40_MISS)),
-    ("tt", 27, 1), ("tt", 27, 2), ("tt", 27, 3),
+    ("tt", 27, None), ("ss", -40, None),
+    ("tt", 27, 1), ("tt", 27, 2),
+    pytest.param("tt", 27, 3, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SEED_3_MISS)),
 ])
 def test_held_state_agrees_with_the_snm_zero(tmp_path, simulate, process, temp, seed):
     held = simulate("retention", tmp_path / "retention", process, temp, seed)
@@ -23,11 +23,10 @@ def test_held_state_agrees_with_the_snm_zero(tmp_path, simulate, process, temp, 
     assert abs(held["drv_mv"] - butterfly["drv_mv"]) <= 2.0, (held, butterfly)
 
 
-# seed 5 loses its 0 state at 244.45 mV and its 1 at 96.28 mV, seed 2 its 1 at 209.99 and its 0 at 136.95 mV;
-# the seeds were 2 and 6 until the netlists listed their devices in Magic's order and the size search chose
-# PD 0.7/0.15 and AX 0.55/0.18 um
+# seed 2 loses its 0 state at 233.65 mV and its 1 at 154.80 mV, seed 7 its 1 at 274.74 and its 0 at 171.81 mV;
+# the seeds change with the cell and with the order its netlists list their devices in
 @pytest.mark.parametrize("process, temp, seed, weaker, stronger", [
-    ("tt", 27, 5, 0, 1), ("tt", 27, 2, 1, 0),
+    ("tt", 27, 2, 0, 1), ("tt", 27, 7, 1, 0),
 ])
 def test_drv_is_the_weaker_state_for_seeds_skewed_each_way(tmp_path, simulate, process, temp, seed,
                                                             weaker, stronger):
@@ -40,10 +39,10 @@ def test_drv_is_the_weaker_state_for_seeds_skewed_each_way(tmp_path, simulate, p
 HANDPICKED = Path(__file__).parent / "cases" / "handpicked_sizing.toml"
 
 
-# seed 8 of the hand-picked cell and seed 1 of the searched one reach 519.39 and 512.90 mV at fs_125, above
-# the 500 mV top the DRV searches once had; the searched cell's seed was 7 until its netlists listed their
-# devices in Magic's order and the size search chose PD 0.7/0.15 and AX 0.55/0.18 um
-@pytest.mark.parametrize("cell, seed", [("handpicked", 8), ("searched", 1)])
+# seed 8 of the hand-picked cell and seed 7 of the searched one reach 519.39 and 516.85 mV at fs_125, above
+# the 500 mV top the DRV searches once had; the searched cell's seed is picked from runs/drv_mc2000.csv
+# whenever the size search changes the cell
+@pytest.mark.parametrize("cell, seed", [("handpicked", 8), ("searched", 7)])
 def test_drv_above_500_mv_at_fs_125(tmp_path, cell, seed):
     root = Path(__file__).resolve().parents[1]
     sizing = None

@@ -34,6 +34,7 @@ the registry, so none was replaced.
 |---|---|
 | `design/sizing.toml` | device sizes, the one source for netlists and layouts |
 | `garvis/netlist.py` | writes `cells/*.spice`, the schematics that LVS and the benches use |
+| `garvis/extract.py` | the order in which Magic extracts each cell's devices, which the netlists follow |
 | `garvis/layout.py` | design rule table and the Magic Tcl generators of `garvis_bitcell` and `garvis_tap` |
 | `garvis/templates/` | Jinja2 bench templates, rendered into `build/benches/` |
 | `garvis/measure.py`, `garvis/post.py` | signed butterfly SNM, DRV, the held-state rule, search checks, the replica vote and the bench post scripts |
@@ -84,6 +85,9 @@ the DC figures with and without resistance.
 and writes them, with the margins and tails it found, to `design/sizing.toml`. The PU length
 follows the PD length, since the two share a gate column in the layout, and the area of each
 candidate is the layout generator's own, so the area row is met before anything is simulated.
+A seed draws each device's mismatch in netlist order, so every candidate's netlists, like the
+committed ones, list their devices in the order that Magic extracts them from the candidate's own
+layout, and a seed draws the same cell as on sign-off's extracted netlist.
 The search then narrows the grid in four steps:
 
 1. The hand equations rank the candidates by the smaller of the estimated read margin at sf_125

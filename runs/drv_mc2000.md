@@ -1,16 +1,16 @@
 # DRV over 2000 Monte Carlo samples
 
-Made by `make mc2000 (python -m garvis.montecarlo --samples 2000)` from samples run at commit b5f8fe2: bench drv's deck on the extracted bitcell, as sign-off's drv bench runs it, at tt_27 and at the corner with the highest DRV without mismatch, seeds 1 to 2000. Each state's DRV is where its own lobe of the butterfly closes, found on the sign-off grid around the crossing; the DRV is the higher of the two. The samples are in `runs/drv_mc2000.csv` and the histogram is `runs/drv_mc2000.svg`, both written by `garvis/montecarlo.py`.
+Made by `make mc2000 (python -m garvis.montecarlo --samples 2000)` from samples run at commit ed9be5f: bench drv's deck on the extracted bitcell, as sign-off's drv bench runs it, at tt_27 and at the corner with the highest DRV without mismatch, seeds 1 to 2000. Each state's DRV is where its own lobe of the butterfly closes, found on the sign-off grid around the crossing; the DRV is the higher of the two. The samples are in `runs/drv_mc2000.csv` and the histogram is `runs/drv_mc2000.svg`, both written by `garvis/montecarlo.py`.
 
 | corner | DRV without mismatch (mV) | samples | mean (mV) | sigma (mV) | worst (mV) | 50% (mV) | 90% (mV) | 99% (mV) | 99.9% (mV) | wall time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 185.77 | 2000 | 211.73 | 31.18 | 336.32 (seed 1447) | 211.72 | 251.84 | 287.31 | 311.15 | 13.4 min |
-| fs_125 | 437.19 | 2000 | 460.65 | 29.12 | 568.18 (seed 905) | 460.91 | 497.25 | 534.25 | 555.12 | 11.7 min |
+| tt_27 | 199.89 | 2000 | 229.75 | 32.81 | 346.95 (seed 1707) | 228.36 | 272.96 | 308.95 | 327.71 | 9.9 min |
+| fs_125 | 451.30 | 2000 | 476.15 | 31.78 | 597.04 (seed 1707) | 474.50 | 518.23 | 553.96 | 577.62 | 8.7 min |
 
 The wall time is that of the runs that made the samples, summed over restarts, on 8 cores.
 
-At tt_27, 1994 samples kept one state down to 50 mV, the grid's foot, which is written as that state's DRV (a bound, not a figure), 0 lay above 500 mV, and 0 held a state above 800 mV, so their grid was raised.
-At fs_125, 1554 samples kept one state down to 50 mV, the grid's foot, which is written as that state's DRV (a bound, not a figure), 167 lay above 500 mV, and 0 held a state above 800 mV, so their grid was raised.
+At tt_27, 1993 samples kept one state down to 50 mV, the grid's foot, which is written as that state's DRV (a bound, not a figure), 0 lay above 500 mV, and 0 held a state above 800 mV, so their grid was raised.
+At fs_125, 1564 samples kept one state down to 50 mV, the grid's foot, which is written as that state's DRV (a bound, not a figure), 428 lay above 500 mV, and 0 held a state above 800 mV, so their grid was raised.
 
 ## DRV model against Monte Carlo
 
@@ -18,30 +18,30 @@ Each corner is fitted on its first 200 seeds at most. mu0 and sigma0 are the mea
 
 ### tt_27
 
-Fitted on the first 200 of 2000 seeds at V0 = 190.00 mV. mu0 = -5.47 mV and sigma0 = 10.51 mV. k = 0.3820 mV/mV by regression and 0.4759 mV/mV as the median two-point slope.
+Fitted on the first 200 of 2000 seeds at V0 = 200.00 mV. mu0 = -6.63 mV and sigma0 = 10.16 mV. k = 0.3349 mV/mV by regression and 0.4486 mV/mV as the median two-point slope.
 
 | N | model DRV (mV) | Monte Carlo worst (mV) | seed |
 |---|---|---|---|
-| 50 | 264.98 | 274.65 | 1 |
-| 256 | 280.88 | 311.15 | 163 |
-| 2000 | 297.69 | 336.32 | 1447 |
-| 16384 | 312.52 | | |
-| 131072 | 325.57 | | |
+| 50 | 286.68 | 323.38 | 41 |
+| 256 | 304.22 | 337.80 | 163 |
+| 2000 | 322.75 | 346.95 | 1707 |
+| 16384 | 339.09 | | |
+| 131072 | 353.48 | | |
 
-The model's error is -3.5% at N = 50 and -11.5% at N = 2000.
+The model's error is -11.3% at N = 50 and -7.0% at N = 2000.
 
 ### fs_125
 
-Fitted on the first 200 of 2000 seeds at V0 = 440.00 mV. mu0 = -6.18 mV and sigma0 = 11.80 mV. k = 0.4448 mV/mV by regression and 0.5561 mV/mV as the median two-point slope.
+Fitted on the first 200 of 2000 seeds at V0 = 460.00 mV. mu0 = -5.15 mV and sigma0 = 13.57 mV. k = 0.4632 mV/mV by regression and 0.5567 mV/mV as the median two-point slope.
 
 | N | model DRV (mV) | Monte Carlo worst (mV) | seed |
 |---|---|---|---|
-| 50 | 512.39 | 516.53 | 1 |
-| 256 | 527.73 | 548.98 | 221 |
-| 2000 | 543.94 | 568.18 | 905 |
-| 16384 | 558.23 | | |
-| 131072 | 570.81 | | |
+| 50 | 535.71 | 560.75 | 41 |
+| 256 | 552.64 | 574.44 | 163 |
+| 2000 | 570.54 | 597.04 | 1707 |
+| 16384 | 586.33 | | |
+| 131072 | 600.22 | | |
 
-The model's error is -0.8% at N = 50 and -4.3% at N = 2000.
+The model's error is -4.5% at N = 50 and -4.4% at N = 2000.
 
-The fits of 2 corners took 2.7 ms.
+The fits of 2 corners took 1.5 ms.
