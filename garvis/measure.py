@@ -57,6 +57,10 @@ def _rotated(q, qb):
     return u, v
 
 
+# largest swing of a free node, in volts, under which a latch counts as having no gain
+NO_GAIN_V = 1e-3
+
+
 def lobes(forward, reverse):
     """Signed side of the largest square in each lobe of the butterfly, in volts.
 
@@ -66,6 +70,13 @@ def lobes(forward, reverse):
     """
     q_forced, qb_read = (np.asarray(a, dtype=float) for a in forward)
     qb_forced, q_read = (np.asarray(a, dtype=float) for a in reverse)
+
+    # A latch with no gain left, such as a cell at 50 mV at fs_m40, holds each free node at one level
+    # whatever the forced one does, so its two curves meet only at a corner of the square. It holds no
+    # state, and both lobes read zero, as a closed butterfly does at its fold.
+    if np.ptp(qb_read) < NO_GAIN_V and np.ptp(q_read) < NO_GAIN_V:
+        return 0.0, 0.0
+
     u_a, v_a = _rotated(q_forced, qb_read)
     u_b, v_b = _rotated(q_read, qb_forced)
 

@@ -412,3 +412,19 @@ def test_settled_records_reject(tmp_path, text, match):
 
     with pytest.raises(measure.MeasureError, match=match):
         measure.read_settled_records(path, 0, RATIO, KEEP, LEVEL)
+
+
+# a latch with no gain
+
+def test_a_latch_with_no_gain_reads_both_lobes_zero():
+    # bench drv at fs_m40, seed 1, 50 mV: each free node sits at the supply whatever the forced one does
+    stuck = curve([(0.0, 0.0500000185), (0.025, 0.0500000157), (0.05, 0.0499999992)])
+
+    assert measure.lobes(stuck, stuck) == (0.0, 0.0)
+
+
+def test_a_free_node_that_moves_just_over_a_millivolt_still_needs_an_overlap():
+    nearly = curve([(0.0, 0.0511), (0.025, 0.0505), (0.05, 0.0500)])
+
+    with pytest.raises(measure.MeasureError, match="do not overlap"):
+        measure.lobes(nearly, nearly)
