@@ -728,7 +728,8 @@ def report(study, power, command, commit, samples_note):
                      f"{fixed['power_pw'] / low['power_pw']:.2f} |")
 
     lines += ["", "## Headers compared", "",
-              "Every header has W 0.42 um, the pull-up band's width. Its canary table is bench canary without "
+              "Each header is named W/L in um. The headers compared have the pull-up's width, the widest that "
+              "the pull-up band holds, beside the present one. Each canary table is bench canary without "
               "mismatch at levels from 0 to 750 mV in 50 mV steps. The first level uses the offsets of the "
               f"present header (W {study.first_header.w:g}, L {study.first_header.l:g} um at "
               f"{study.first_level_mv:g} mV) for every header; the leading headers were then run in bench gap at "
@@ -737,7 +738,7 @@ def report(study, power, command, commit, samples_note):
               "is the set less the worst of 50. The choice ranks the headers by the mean excess over the bitcell that "
               "the set must clear, the array estimate where it is higher, which differs from it by the same amount "
               "at a corner for every header and so ranks them alike.", "",
-              "| header L (um) | first level (mV) | mean excess (mV) | own level (mV) | mean excess (mV) | excess at "
+              "| header | first level (mV) | mean excess (mV) | own level (mV) | mean excess (mV) | excess at "
               "tt_27 (mV) | largest excess (mV) |", "|---|---|---|---|---|---|---|"]
     provisional = {choice.table.header: choice for choice in study.provisional}
     own = {choice.table.header: choice for choice in study.choices}
@@ -746,18 +747,18 @@ def report(study, power, command, commit, samples_note):
         second = own.get(table_header)
         shown = second or first
         if shown is None:
-            lines.append(f"| {table_header.l:g} | none | | | | | |")
+            lines.append(f"| {_label(table_header)} | none | | | | | |")
             continue
         found = _over_worst50(study, shown.predictions)
         first_mean = first and statistics.mean(_over_worst50(study, first.predictions).values())
         second_mean = second and statistics.mean(found.values())
         largest, at_tt = max(found.values()), found["tt_27"]
-        lines.append(f"| {table_header.l:g} | {_number(first and first.level_mv, 0)} | "
+        lines.append(f"| {_label(table_header)} | {_number(first and first.level_mv, 0)} | "
                      f"{_number(first_mean)} | {_number(second and second.level_mv, 0)} | "
                      f"{_number(second_mean)} | {at_tt:.2f} | {largest:.2f} |")
     for table_header, reason in study.refused.items():
         lines.append("")
-        lines.append(f"Header L {table_header.l:g} um was refused: {reason}.")
+        lines.append(f"Header {_label(table_header)} um was refused: {reason}.")
 
     lines += ["", "## Confirmation runs", "",
               "| attempt | level (mV) | least reading less the limit (mV) | at |", "|---|---|---|---|"]
@@ -781,14 +782,14 @@ def report(study, power, command, commit, samples_note):
         lines.append(f"| {corner} | " + " | ".join(parts) + " |")
     lines += ["", "The same trim for every header, predicted on its own offsets where it was run in bench gap and on "
               "the present header's elsewhere, ranked by the mean excess over the worst of 50 across the corners:", "",
-              "| header L (um) | levels per process (mV) | mean excess (mV) | excess at tt_27 (mV) | largest excess (mV) |",
+              "| header | levels per process (mV) | mean excess (mV) | excess at tt_27 (mV) | largest excess (mV) |",
               "|---|---|---|---|---|"]
     for table_header, levels, predictions in study.trimmed_headers:
         by_process = {}
         for corner, level in levels.items():
             by_process.setdefault(process_of(corner), level)
         excess_by_corner = _over_worst50(study, predictions)
-        lines.append(f"| {table_header.l:g} | " + ", ".join(f"{name} {level:g}" for name, level in by_process.items())
+        lines.append(f"| {_label(table_header)} | " + ", ".join(f"{name} {level:g}" for name, level in by_process.items())
                      + f" | {statistics.mean(excess_by_corner.values()):.2f} | {excess_by_corner['tt_27']:.2f} | "
                      f"{max(excess_by_corner.values()):.2f} |")
     if study.best_trim:
@@ -796,9 +797,11 @@ def report(study, power, command, commit, samples_note):
         found = {corner: row.nominal_set_mv - study.worst50_mv[corner] for corner, row in measured.items()}
         least = {corner: min(row.worst_gap_mv, row.sigma3_gap_mv, row.strict_gap_mv)
                  for corner, row in measured.items()}
-        lines += ["", f"Bench gap on header L {best.l:g} um at those levels measured an excess from "
+        verdict = "meets" if min(least.values()) >= LIMIT_MV else "misses"
+        lines += ["", f"Bench gap on header {_label(best)} um at those levels measured an excess from "
                   f"{min(found.values()):.2f} mV ({min(found, key=found.get)}) to {max(found.values()):.2f} mV "
                   f"({max(found, key=found.get)}), {found['tt_27']:.2f} mV at tt_27, and a least row of "
-                  f"{min(least.values()):.2f} mV ({min(least, key=least.get)})."]
+                  f"{min(least.values()):.2f} mV ({min(least, key=least.get)}), which {verdict} the {LIMIT_MV} mV "
+                  "limit."]
     lines += ["", samples_note]
     return "\n".join(lines) + "\n"
