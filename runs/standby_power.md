@@ -1,8 +1,8 @@
 # Canary configuration and standby power
 
-Made by `garvis configure --lengths 0.5 1 1.5 2 3 4 --cells 256 --probability 0.5 --samples 50 --model-samples 50 --leading 3 --guard 5` at commit 2334e46. The header and the eight VCTRL levels were chosen for an array of 256 cells at a probability of 0.5, and confirmed by bench gap on the schematic over seeds 1 to 50 at every corner. The sign-off run on the written values is the final word on the rows.
+Made by `garvis configure --lengths 0.5 1 1.5 2 3 4 --cells 256 --probability 0.5 --samples 50 --model-samples 50 --leading 3 --guard 5` at commit 8b1edb2. The header and the eight VCTRL levels were chosen for an array of 256 cells at a probability of 0.5, and confirmed by bench gap on the schematic over seeds 1 to 50 at every corner. The sign-off run on the written values is the final word on the rows.
 
-The chosen header is W 0.42 um, L 2 um, with levels 45, 65, 85, 105, 125, 145, 165, 185 mV referred to VSS. The least step between neighbouring sets in the canary tables is 14.36 mV at ss_125.
+The chosen header is W 0.5 um, L 2 um, with levels 65, 85, 105, 125, 145, 165, 185, 205 mV referred to VSS. The least step between neighbouring sets in the canary tables is 15.04 mV at ss_125.
 
 ## The lowest set at every corner
 
@@ -10,64 +10,65 @@ The worst bitcell is the highest of the gap bench's 50 bitcells. The array estim
 
 | corner | worst of 50 (mV) | array estimate (mV) | from | lowest set (mV) | excess over the worst of 50 (mV) | excess over the array (mV) | drv_gap (mV) | drv_gap_3sigma (mV) | strict gap (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 288.04 | 311.15 | Monte Carlo | 436.31 | 148.27 | 125.16 | 150.19 | 127.75 | 138.70 |
-| tt_m40 | 230.91 | 251.14 | model + 30.26 of tt_27 | 401.86 | 170.95 | 150.72 | 186.26 | 154.04 | 167.12 |
-| tt_125 | 356.59 | 382.58 | model + 30.26 of tt_27 | 495.64 | 139.05 | 113.06 | 139.05 | 111.64 | 114.17 |
-| ss_27 | 249.95 | 271.10 | model + 30.26 of tt_27 | 378.89 | 128.94 | 107.79 | 136.59 | 112.09 | 117.45 |
-| ss_m40 | 190.28 | 208.89 | model + 30.26 of tt_27 | 350.18 | 159.89 | 141.29 | 175.13 | 148.07 | 159.89 |
-| ss_125 | 326.12 | 350.32 | model + 30.26 of tt_27 | 428.65 | 102.53 | 78.34 | 106.36 | 78.41 | 77.65 |
-| ff_27 | 313.43 | 340.04 | model + 30.26 of tt_27 | 497.56 | 184.13 | 157.52 | 184.13 | 160.24 | 170.73 |
-| ff_m40 | 257.57 | 280.38 | model + 30.26 of tt_27 | 461.19 | 203.62 | 180.81 | 211.28 | 184.60 | 192.14 |
-| ff_125 | 376.90 | 404.82 | model + 30.26 of tt_27 | 554.98 | 178.08 | 150.16 | 176.16 | 150.15 | 153.19 |
-| sf_27 | 194.09 | 211.94 | model + 30.26 of tt_27 | 495.64 | 301.55 | 283.70 | 309.21 | 297.29 | 297.72 |
-| sf_m40 | 246.14 | 253.64 | model + 30.26 of tt_27 | 509.04 | 262.90 | 255.40 | 272.47 | 259.21 | 259.07 |
-| sf_125 | 190.28 | 217.80 | model + 30.26 of tt_27 | 472.68 | 282.39 | 254.88 | 299.62 | 272.64 | 276.65 |
-| fs_27 | 483.55 | 498.93 | model + 21.25 of fs_125 | 543.50 | 59.95 | 44.56 | 58.04 | 36.81 | 44.64 |
-| fs_m40 | 445.46 | 455.74 | model + 21.25 of fs_125 | 507.13 | 61.67 | 51.39 | 57.84 | 37.98 | 48.27 |
-| fs_125 | 529.25 | 548.98 | Monte Carlo | 597.09 | 67.84 | 48.11 | 65.93 | 43.43 | 54.44 |
+| tt_27 | 323.58 | 337.80 | Monte Carlo | 463.11 | 139.52 | 125.31 | 137.61 | 124.85 | 108.90 |
+| tt_m40 | 261.38 | 275.42 | model + 33.58 of tt_27 | 430.57 | 169.19 | 155.14 | 171.10 | 164.99 | 161.53 |
+| tt_125 | 394.68 | 422.32 | model + 33.58 of tt_27 | 520.53 | 125.85 | 98.21 | 123.94 | 105.51 | 91.40 |
+| ss_27 | 293.12 | 309.62 | model + 33.58 of tt_27 | 417.17 | 124.05 | 107.55 | 124.05 | 118.01 | 114.48 |
+| ss_m40 | 228.37 | 240.67 | model + 33.58 of tt_27 | 401.86 | 173.49 | 161.19 | 179.23 | 176.43 | 169.66 |
+| ss_125 | 373.10 | 402.42 | model + 33.58 of tt_27 | 466.93 | 93.84 | 64.51 | 93.84 | 74.42 | 57.47 |
+| ff_27 | 343.90 | 366.75 | model + 33.58 of tt_27 | 514.78 | 170.89 | 148.04 | 170.89 | 154.91 | 136.44 |
+| ff_m40 | 284.23 | 299.06 | model + 33.58 of tt_27 | 476.50 | 192.28 | 177.44 | 192.28 | 181.47 | 161.65 |
+| ff_125 | 408.64 | 438.78 | model + 33.58 of tt_27 | 576.03 | 167.39 | 137.26 | 165.48 | 146.20 | 131.03 |
+| sf_27 | 166.16 | 193.86 | model + 33.58 of tt_27 | 509.04 | 342.88 | 315.18 | 354.37 | 351.14 | 323.74 |
+| sf_m40 | 176.32 | 222.82 | model + 33.58 of tt_27 | 530.10 | 353.78 | 307.27 | 357.61 | 336.00 | 332.72 |
+| sf_125 | 218.21 | 241.89 | model + 33.58 of tt_27 | 484.16 | 265.95 | 242.27 | 283.17 | 270.31 | 250.63 |
+| fs_27 | 510.20 | 523.32 | model + 21.79 of fs_125 | 560.72 | 50.52 | 37.40 | 46.69 | 35.68 | 31.38 |
+| fs_m40 | 468.31 | 472.88 | model + 21.79 of fs_125 | 524.36 | 56.04 | 51.48 | 50.30 | 43.22 | 36.90 |
+| fs_125 | 560.99 | 574.44 | Monte Carlo | 616.23 | 55.24 | 41.79 | 51.42 | 38.48 | 34.19 |
 
-The excess over the worst of 50 runs from 59.95 mV (fs_27) to 301.55 mV (sf_27). It exceeds 100 mV at 12 of 15 corners: tt_27, tt_m40, tt_125, ss_27, ss_m40, ss_125, ff_27, ff_m40, ff_125, sf_27, sf_m40, sf_125.
+The excess over the worst of 50 runs from 50.52 mV (fs_27) to 353.78 mV (sf_m40). It exceeds 100 mV at 11 of 15 corners: tt_27, tt_m40, tt_125, ss_27, ss_m40, ff_27, ff_m40, ff_125, sf_27, sf_m40, sf_125.
 
 ## Standby power
 
-The bitcell's leakage without mismatch, holding a state with the wordline low and both bitlines at the supply, at 1.8 V, at the lowest set's DRV, and at the fixed supply of a worst-case design, 579.25 mV (the highest worst-of-50 bitcell DRV over the corners plus 50 mV). Power is the supply times the current it and the bitlines deliver. The ratios are each power over the power at the lowest set.
+The bitcell's leakage without mismatch, holding a state with the wordline low and both bitlines at the supply, at 1.8 V, at the lowest set's DRV, and at the fixed supply of a worst-case design, 610.99 mV (the highest worst-of-50 bitcell DRV over the corners plus 50 mV). Power is the supply times the current it and the bitlines deliver. The ratios are each power over the power at the lowest set.
 
 | corner | set (mV) | current at 1.8 V (pA) | at the set (pA) | at the fixed supply (pA) | power at 1.8 V (pW) | at the set (pW) | at the fixed supply (pW) | 1.8 V over the set | fixed over the set |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 436.31 | 14.65 | 3.158 | 3.75 | 26.61 | 1.393 | 2.196 | 19.10 | 1.58 |
-| tt_m40 | 401.86 | 1.168 | 0.002425 | 0.003195 | 2.102 | 0.0009991 | 0.001896 | 2104.27 | 1.90 |
-| tt_125 | 495.64 | 2837 | 1103 | 1183 | 5172 | 557.8 | 698.7 | 9.27 | 1.25 |
-| ss_27 | 378.89 | 3.169 | 0.2767 | 0.3335 | 5.753 | 0.1081 | 0.1991 | 53.22 | 1.84 |
-| ss_m40 | 350.18 | 2.295 | 9.999e-05 | 0.0001323 | 4.131 | 3.824e-05 | 8.395e-05 | 108038.51 | 2.20 |
-| ss_125 | 428.65 | 498.2 | 228.5 | 252.2 | 934.7 | 105.3 | 156.3 | 8.87 | 1.48 |
-| ff_27 | 497.56 | 172.9 | 31.03 | 35.05 | 312.8 | 15.53 | 20.42 | 20.14 | 1.31 |
-| ff_m40 | 461.19 | 1.281 | 0.0547 | 0.06972 | 2.313 | 0.02547 | 0.04077 | 90.79 | 1.60 |
-| ff_125 | 554.98 | 1.356e+04 | 4671 | 4784 | 2.46e+04 | 2616 | 2796 | 9.40 | 1.07 |
-| sf_27 | 495.64 | 2.448 | 0.3019 | 0.3431 | 6.544 | 0.3147 | 0.4103 | 20.79 | 1.30 |
-| sf_m40 | 509.04 | 1.155 | 0.0007954 | 0.0009051 | 2.09 | 0.001031 | 0.001309 | 2027.77 | 1.27 |
-| sf_125 | 472.68 | 346.6 | 118.8 | 131.4 | 849 | 82.45 | 110.7 | 10.30 | 1.34 |
-| fs_27 | 543.50 | 376.4 | 126.1 | 130.8 | 677.5 | 68.52 | 75.76 | 9.89 | 1.11 |
-| fs_m40 | 507.13 | 3.82 | 0.536 | 0.5934 | 6.877 | 0.2718 | 0.3437 | 25.30 | 1.26 |
-| fs_125 | 597.09 | 2.005e+04 | 9635 | 9503 | 3.613e+04 | 5763 | 5514 | 6.27 | 0.96 |
+| tt_27 | 463.11 | 43.71 | 5.397 | 6.923 | 79.02 | 2.521 | 4.263 | 31.35 | 1.69 |
+| tt_m40 | 430.57 | 1.271 | 0.004169 | 0.006275 | 2.288 | 0.001831 | 0.003902 | 1249.60 | 2.13 |
+| tt_125 | 520.53 | 5946 | 1736 | 1915 | 1.078e+04 | 917.6 | 1187 | 11.75 | 1.29 |
+| ss_27 | 417.17 | 5.795 | 0.6622 | 0.8679 | 10.64 | 0.2868 | 0.5498 | 37.09 | 1.92 |
+| ss_m40 | 401.86 | 1.832 | 0.0002718 | 0.000397 | 3.298 | 0.0001259 | 0.0002777 | 26203.58 | 2.21 |
+| ss_125 | 466.93 | 1388 | 445.7 | 510.5 | 2563 | 218.7 | 326.4 | 11.72 | 1.49 |
+| ff_27 | 514.78 | 380.8 | 42.89 | 51.65 | 686.1 | 22.12 | 31.62 | 31.01 | 1.43 |
+| ff_m40 | 476.50 | 3.399 | 0.07251 | 0.1063 | 6.119 | 0.03463 | 0.06509 | 176.68 | 1.88 |
+| ff_125 | 576.03 | 2.35e+04 | 6346 | 6618 | 4.242e+04 | 3676 | 4065 | 11.54 | 1.11 |
+| sf_27 | 509.04 | 3.479 | 0.3826 | 0.4527 | 8.568 | 0.3641 | 0.5054 | 23.53 | 1.39 |
+| sf_m40 | 530.10 | 1.196 | 0.0007878 | 0.0009132 | 2.165 | 0.001046 | 0.001374 | 2069.48 | 1.31 |
+| sf_125 | 484.16 | 859.9 | 202.8 | 236.5 | 1797 | 126.8 | 183.8 | 14.17 | 1.45 |
+| fs_27 | 560.72 | 632.1 | 145 | 155.3 | 1138 | 81.29 | 94.86 | 14.00 | 1.17 |
+| fs_m40 | 524.36 | 7.027 | 0.5739 | 0.6844 | 12.65 | 0.3009 | 0.4182 | 42.03 | 1.39 |
+| fs_125 | 616.23 | 3.056e+04 | 1.173e+04 | 1.167e+04 | 5.505e+04 | 7243 | 7145 | 7.60 | 0.99 |
 
 ## Headers compared
 
-Every header has W 0.42 um, the pull-up band's width. Its canary table is bench canary without mismatch at levels from 0 to 750 mV in 50 mV steps. The first level uses the offsets of the present header (W 0.42, L 1 um at 300 mV) for every header; the leading headers were then run in bench gap at their first level and chosen again on their own offsets. A guard of 5 mV is added to the limit in both choices. The excess in this table and the next is the set less the worst of 50. The choice ranks the headers by the mean excess over the bitcell that the set must clear, the array estimate where it is higher, which differs from it by the same amount at a corner for every header and so ranks them alike.
+Each header is named W/L in um. The headers compared have the pull-up's width, the widest that the pull-up band holds, beside the present one. Each canary table is bench canary without mismatch at levels from 0 to 750 mV in 50 mV steps. The first level uses the offsets of the present header (W 0.42, L 2 um at 45 mV) for every header; the leading headers were then run in bench gap at their first level and chosen again on their own offsets. A guard of 5 mV is added to the limit in both choices. The excess in this table and the next is the set less the worst of 50. The choice ranks the headers by the mean excess over the bitcell that the set must clear, the array estimate where it is higher, which differs from it by the same amount at a corner for every header and so ranks them alike.
 
-| header L (um) | first level (mV) | mean excess (mV) | own level (mV) | mean excess (mV) | excess at tt_27 (mV) | largest excess (mV) |
+| header | first level (mV) | mean excess (mV) | own level (mV) | mean excess (mV) | excess at tt_27 (mV) | largest excess (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 120 | 169.89 |  |  | 155.88 | 315.80 |
-| 0.5 | 220 | 205.39 |  |  | 192.80 | 374.58 |
-| 1.5 | 70 | 163.21 | 70 | 163.21 | 149.05 | 303.83 |
-| 2 | 45 | 163.18 | 45 | 163.18 | 148.36 | 301.10 |
-| 3 | 40 | 166.99 | 40 | 166.99 | 151.10 | 299.73 |
-| 4 | 40 | 174.13 |  |  | 156.23 | 310.72 |
+| 0.42/2 | 70 | 170.82 | 70 | 170.82 | 143.58 | 354.76 |
+| 0.5/0.5 | 230 | 214.66 |  |  | 190.41 | 452.86 |
+| 0.5/1 | 145 | 189.93 |  |  | 165.62 | 406.20 |
+| 0.5/1.5 | 95 | 174.03 |  |  | 148.71 | 373.56 |
+| 0.5/2 | 65 | 165.44 | 65 | 165.44 | 139.48 | 353.05 |
+| 0.5/3 | 55 | 170.12 | 55 | 170.12 | 141.70 | 344.41 |
+| 0.5/4 | 50 | 175.81 |  |  | 145.97 | 349.54 |
 
 ## Confirmation runs
 
 | attempt | level (mV) | least reading less the limit (mV) | at |
 |---|---|---|---|
-| 1 | 45 | 6.81 | fs_27 |
+| 1 | 65 | 1.38 | fs_27 |
 
 ## Trimmed levels
 
@@ -75,33 +76,34 @@ The lowest level trimmed once per die for each process corner and fixed over tem
 
 | corner | fixed level (mV) | excess (mV) | per process (mV) | excess (mV) | its least row (mV) | per corner (mV) | excess (mV) | its least row (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 45 | 148.27 | 0 | 111.90 | 90.71 | 0 | 111.90 | 90.71 |
-| tt_m40 | 45 | 170.95 | 0 | 132.67 | 115.46 | 0 | 132.67 | 115.46 |
-| tt_125 | 45 | 139.05 | 0 | 102.69 | 76.02 | 0 | 102.69 | 76.02 |
-| ss_27 | 45 | 128.94 | 0 | 90.65 | 74.07 | 0 | 90.65 | 74.07 |
-| ss_m40 | 45 | 159.89 | 0 | 119.70 | 106.75 | 0 | 119.70 | 106.75 |
-| ss_125 | 45 | 102.53 | 0 | 69.99 | 43.19 | 0 | 69.99 | 43.19 |
-| ff_27 | 45 | 184.13 | 0 | 145.85 | 122.66 | 0 | 145.85 | 122.66 |
-| ff_m40 | 45 | 203.62 | 0 | 165.34 | 145.38 | 0 | 165.34 | 145.38 |
-| ff_125 | 45 | 178.08 | 0 | 141.71 | 113.40 | 0 | 141.71 | 113.40 |
-| sf_27 | 45 | 301.55 | 0 | 255.62 | 251.79 | 0 | 255.62 | 251.79 |
-| sf_m40 | 45 | 262.90 | 0 | 216.96 | 213.13 | 0 | 216.96 | 213.13 |
-| sf_125 | 45 | 282.39 | 0 | 240.28 | 229.96 | 0 | 240.28 | 229.96 |
-| fs_27 | 45 | 59.95 | 45 | 59.95 | 36.81 | 45 | 59.95 | 36.81 |
-| fs_m40 | 45 | 61.67 | 45 | 61.67 | 37.98 | 45 | 61.67 | 37.98 |
-| fs_125 | 45 | 67.84 | 45 | 67.84 | 43.43 | 35 | 60.19 | 35.45 |
+| tt_27 | 65 | 139.52 | 0 | 85.93 | 55.30 | 0 | 85.93 | 55.30 |
+| tt_m40 | 65 | 169.19 | 0 | 111.77 | 104.11 | 0 | 111.77 | 104.11 |
+| tt_125 | 65 | 125.85 | 0 | 76.08 | 41.63 | 0 | 76.08 | 41.63 |
+| ss_27 | 65 | 124.05 | 30 | 93.43 | 81.94 | 0 | 68.54 | 55.15 |
+| ss_m40 | 65 | 173.49 | 30 | 140.95 | 135.21 | 0 | 112.24 | 106.49 |
+| ss_125 | 65 | 93.84 | 30 | 67.04 | 32.59 | 30 | 67.04 | 32.59 |
+| ff_27 | 65 | 170.89 | 0 | 117.29 | 84.76 | 0 | 117.29 | 84.76 |
+| ff_m40 | 65 | 192.28 | 0 | 138.68 | 100.40 | 0 | 138.68 | 100.40 |
+| ff_125 | 65 | 167.39 | 0 | 113.80 | 81.26 | 0 | 113.80 | 81.26 |
+| sf_27 | 65 | 342.88 | 0 | 279.72 | 260.58 | 0 | 279.72 | 260.58 |
+| sf_m40 | 65 | 353.78 | 0 | 288.70 | 267.65 | 0 | 288.70 | 267.65 |
+| sf_125 | 65 | 265.95 | 0 | 204.70 | 191.30 | 0 | 204.70 | 191.30 |
+| fs_27 | 65 | 50.52 | 65 | 50.52 | 31.38 | 65 | 50.52 | 31.38 |
+| fs_m40 | 65 | 56.04 | 65 | 56.04 | 36.90 | 55 | 48.39 | 29.25 |
+| fs_125 | 65 | 55.24 | 65 | 55.24 | 34.19 | 65 | 55.24 | 34.19 |
 
 The same trim for every header, predicted on its own offsets where it was run in bench gap and on the present header's elsewhere, ranked by the mean excess over the worst of 50 across the corners:
 
-| header L (um) | levels per process (mV) | mean excess (mV) | excess at tt_27 (mV) | largest excess (mV) |
+| header | levels per process (mV) | mean excess (mV) | excess at tt_27 (mV) | largest excess (mV) |
 |---|---|---|---|---|
-| 1 | tt 40, ss 90, ff 0, sf 0, fs 120 | 108.23 | 89.92 | 196.85 |
-| 0.5 | tt 110, ss 160, ff 65, sf 0, fs 220 | 108.32 | 102.56 | 172.29 |
-| 1.5 | tt 0, ss 25, ff 0, sf 0, fs 70 | 118.74 | 92.65 | 232.74 |
-| 2 | tt 0, ss 0, ff 0, sf 0, fs 45 | 131.90 | 111.45 | 254.96 |
-| 3 | tt 0, ss 0, ff 0, sf 0, fs 40 | 139.19 | 118.29 | 260.08 |
-| 4 | tt 0, ss 0, ff 0, sf 0, fs 40 | 146.33 | 123.41 | 272.44 |
+| 0.5/0.5 | tt 125, ss 165, ff 85, sf 0, fs 230 | 117.43 | 104.10 | 224.88 |
+| 0.5/1 | tt 60, ss 105, ff 15, sf 0, fs 145 | 119.10 | 94.36 | 262.48 |
+| 0.5/1.5 | tt 15, ss 55, ff 0, sf 0, fs 95 | 119.86 | 83.08 | 277.86 |
+| 0.42/2 | tt 0, ss 10, ff 0, sf 0, fs 70 | 123.90 | 86.16 | 284.69 |
+| 0.5/2 | tt 0, ss 30, ff 0, sf 0, fs 65 | 125.19 | 86.16 | 288.11 |
+| 0.5/3 | tt 0, ss 0, ff 0, sf 0, fs 55 | 131.97 | 98.12 | 289.72 |
+| 0.5/4 | tt 0, ss 0, ff 0, sf 0, fs 50 | 140.72 | 104.96 | 298.27 |
 
-Bench gap on header L 1 um at those levels measured an excess from 60.19 mV (fs_125) to 196.28 mV (sf_27), 90.85 mV at tt_27, and a least row of 33.62 mV (ss_125).
+Bench gap on header 0.5/0.5 um at those levels measured an excess from 51.42 mV (fs_125) to 223.62 mV (sf_m40), 103.15 mV at tt_27, and a least row of 24.93 mV (ss_125), which misses the 30 mV limit.
 
 The DRV model is fitted on `runs/drv_mc2000.csv` where it holds a corner (its first 200 seeds) and elsewhere on `runs/drv_corners.csv`, seeds 1 to 50 of bench drv's method on the extracted bitcell, which this command wrote.
