@@ -531,14 +531,25 @@ in ``runs/ci_times.md``.
 The size search
 ---------------
 
-``garvis size`` chose PD 0.65/0.15, AX 0.5/0.2 and PU 0.42/0.15 um, 7.93 um2,
-where the hand-picked cell was PD 0.55/0.15, AX 0.42/0.15 and PU 0.42/0.15 um,
-7.38 um2. ``runs/size_search.md`` holds every candidate it scored, and
-``design/sizing.toml`` the chosen figures. The search is described in the
-README, section Sizer. Run again from its own sizes at commit 1d329c2, it
-chose the same cell.
+``garvis size`` chose PD 0.6/0.15, AX 0.6/0.2 and PU 0.5/0.15 um, 7.7238 um2,
+at commit bd1f1eb, once every candidate's netlists listed their devices in the
+order that Magic extracts them from the candidate's own layout (case S1 of the
+repairs below). Its worst ``drv_mc`` sample is 323.38 mV (seed 41), 7.6% under
+the 350 mV limit, and sign-off's row reads the same 323.38 mV. It ranks first
+on the smaller of its tail margins, the read SNM at sf_125 (152.57 mV, mean
+less 4.5 sigma) against the write trip at fs_125 (475.01 mV). The former
+choice, PD 0.65/0.15, AX 0.5/0.2 and PU 0.42/0.15 um (7.93 um2, commit
+1d329c2), had scored its DRV on other cells than sign-off's: 288.48 mV on the
+schematic against 274.65 mV extracted. A run at commit 6d5c91d with one fixed
+device order chose PD 0.7/0.15 and AX 0.55/0.18 um, but that order was not the
+extraction's for AX at 0.18 um. The hand-picked cell was PD 0.55/0.15, AX
+0.42/0.15 and PU 0.42/0.15 um, 7.38 um2. ``runs/size_search.md`` holds every
+candidate the last run scored, and ``design/sizing.toml`` the chosen figures.
+The search is described in the README, section Sizer. ``make mc2000`` on the
+present cell puts the worst of 2000 samples at tt_27 at 346.95 mV (seed 1707),
+under the 350 mV limit.
 
-Sign-off on the extracted cells meets every row with the new sizes. The worst
+Sign-off on the extracted cells met every row with the former sizes. The worst
 corner of each searched row in the sign-off step of ``.ci/run`` on a clean
 clone of commit 0dac83e:
 
@@ -722,10 +733,12 @@ The Monte Carlo tail
 
 ``make mc2000`` runs 2000 fixed seeds of bench ``drv``'s deck on the extracted
 bitcell at tt_27 and at the corner with the highest DRV without mismatch, which
-is fs_125 (437.19 mV). Each state's DRV is found where its own lobe of the
-butterfly closes, on the sign-off grid around the crossing. The first 50 seeds
-at tt_27 agree with the ``drv_mc`` row of the sign-off run of commit 5b6c319
-within 0.005 mV, worst sample 274.65 mV (seed 1) in both.
+is fs_125 (451.30 mV on the present cell). Each state's DRV is found where its
+own lobe of the butterfly closes, on the sign-off grid around the crossing.
+The figures below are of the present cell, run at commit ed9be5f. On the
+former cell the first 50 seeds at tt_27 had agreed with the ``drv_mc`` row of
+the sign-off run of commit 5b6c319 within 0.005 mV, and on the present cell
+the worst of them, 323.38 mV (seed 41), is sign-off's row too.
 ``runs/drv_mc2000.md`` holds the figures, and ``doc/drv_model.rst`` the model.
 
 .. list-table::
@@ -743,8 +756,8 @@ within 0.005 mV, worst sample 274.65 mV (seed 1) in both.
      - The grid of bench ``drv`` runs to 800 mV, and a sample whose lobe is
        still closed at the top of the coarse pass raises it to 1100, 1400
        and 1800 mV in turn; a lobe closed at 1800 mV fails the sample.
-     - ``make mc2000`` at fs_125: 167 of 2000 samples lay above 500 mV, the
-       worst at 568.18 mV (seed 905), and none needed a top above 800 mV.
+     - ``make mc2000`` at fs_125: 428 of 2000 samples lay above 500 mV, the
+       worst at 597.04 mV (seed 1707), and none needed a top above 800 mV.
        ``test_a_cell_that_holds_past_800_mv_moves_the_top`` raises the top
        for a cell that holds to 912 mV, and
        ``test_drv_above_500_mv_at_fs_125`` compares a sample above 500 mV
@@ -752,46 +765,56 @@ within 0.005 mV, worst sample 274.65 mV (seed 1) in both.
 
 The model (``garvis.drvmodel``) is fitted on the first 200 seeds of each corner.
 It is optimistic against the Monte Carlo tail: the worst of 2000 at tt_27 is
-336.32 mV where the model gives 297.69 mV (-11.5%), and 568.18 against
-543.94 mV at fs_125 (-4.3%). At N = 50 the errors are -3.5% and -0.8%. The
-tt_27 tail is heavier than a normal one: the worst of 2000 lies 4.0 sigma above
-the mean (211.73 mV, sigma 31.18 mV), where the median of the largest of 2000
-normal draws lies 3.4 sigma up. The model is a study figure and no pass mark, so it stands as
-measured. The ``drv_mc`` row of 50 samples reads 274.65 mV, and the worst of
-2000 at tt_27, 336.32 mV, is under the 350 mV limit too.
+346.95 mV where the model gives 322.75 mV (-7.0%), and 597.04 against
+570.54 mV at fs_125 (-4.4%). At N = 50 the errors are -11.3% and -4.5%. The
+tt_27 tail is heavier than a normal one: the worst of 2000 lies 3.6 sigma above
+the mean (229.75 mV, sigma 32.81 mV), where the median of the largest of 2000
+normal draws lies 3.4 sigma up, and the worst of 256 (337.80 mV) lies 33.58 mV
+above the model's 304.22 mV. The model is a study figure and no pass mark, so
+it stands as measured. The ``drv_mc`` row of 50 samples reads 323.38 mV, and
+the worst of 2000 at tt_27, 346.95 mV, is under the 350 mV limit too.
 
 The canary configuration
 ------------------------
 
-``garvis configure`` chose a header of W 0.42 um and L 2 um with levels of 45
-to 185 mV in 20 mV steps, referred to VSS, in place of L 1 um at 300 to 650 mV.
-The method is in the README, section Canary configuration, and the run's
-figures are in ``runs/standby_power.md``. The choice guards an array of 256
-cells. At every corner the lowest set must clear the larger of the worst of
-the 50 gap bitcells and the array estimate by 30 mV, and the two locked gap
-rows must reach 30 mV. A 5 mV guard is added to each predicted reading.
+``garvis configure`` chose a header of W 0.5 um and L 2 um with levels of 65
+to 205 mV in 20 mV steps, referred to VSS, for the present cell (PD 0.6/0.15,
+AX 0.6/0.2, PU 0.5/0.15 um). The header has the pull-up's width, the widest
+that the pull-up band holds. The method is in the README, section Canary
+configuration, and the run's figures are in ``runs/standby_power.md`` (``make
+configure`` at commit 8b1edb2). The choice guards an array of 256 cells. At
+every corner the lowest set must clear the larger of the worst of the 50 gap
+bitcells and the array estimate by 30 mV, and the two locked gap rows must
+reach 30 mV. A 5 mV guard is added to each predicted reading. The first run of
+the step, on the former cell (PD 0.65/0.15, AX 0.5/0.2, PU 0.42/0.15 um), chose
+W 0.42 um and L 2 um at 45 to 185 mV in place of L 1 um at 300 to 650 mV, and
+sign-off met both gap rows with it (least mean less 3 sigma 50.21 mV at fs_27,
+commit 614eb1c). The size search then chose the present cell (case S1 of the
+repairs below), and the step was run again.
 
-The fs corners set the level, with fs_27 binding on its 3 sigma row (36.81 mV
+The fs corners set the level, with fs_27 binding on its 3 sigma row (35.68 mV
 in the confirming run on the schematic). Sign-off on the extracted cells meets
-both gap rows at every corner (``make signoff`` at commit 614eb1c): the least
-paired sample reads 71.30 mV and the least mean less 3 sigma 50.21 mV, both at
-fs_27, and the strict gap is at least 55.87 mV (fs_m40). The canary step is at
-least 13.67 mV (ss_125). The header fault is still caught, with ``drv_gap``
-down to -77.24 mV and 576 of its 750 values under 30 mV. The extracted cells
-draw other samples than the schematic for the same seed (the devices are listed
-in another order), so the two runs' worst cells differ. ``runs/agreement.md``,
-made again on the new canary at commit 172d600, holds all 133 comparisons
-within their limits: at most 1.98 mV for the bitcell (ss_m40), 1.71 mV between
-the canary netlists (ss_m40, set 7) and 1.07 mV against the second method
-(tt_27, set 6). On the former header the lowest set stood 300.69 mV
-over the worst bitcell at tt_27 (``runs/bitcell_gap.md``), and now it stands
-148.27 mV over it. The tt_27 standby power at the lowest set is 1.393 pW,
-against 26.61 pW at 1.8 V and 2.196 pW at the 579.25 mV supply of a worst-case
+both gap rows at every corner (``make signoff`` at commit 07f87d2): the least
+paired sample reads 46.69 mV and the least mean less 3 sigma 35.06 mV, both at
+fs_27, and the strict gap is at least 31.38 mV (fs_27). The netlists now draw
+the same cells as the extracted ones for each seed, so these equal the
+schematic run's within 0.7 mV. ``runs/agreement.md``, made again on the
+present cell, holds 154 of its 156 comparisons within their limits: the
+canary netlists agree within 1.71 mV, the canaries and the second method
+within 1.07 mV, and bench ``gap`` on the schematic and the extracted cells with
+mismatch within 1.27 mV (one bisection step, ss_m40 seed 8). The two misses are
+the nominal bitcell at sf_125, where bench ``gap`` (101.42 mV) and bench
+``retention`` (102.09 mV) read 3.78 and 3.11 mV under the SNM zero
+(105.20 mV), against 2 mV; they stay open as
+``garvis:agreement:sf_125_nominal``. The lowest set stands 139.52 mV over the worst
+bitcell at tt_27, where the former header at 300 mV stood 300.69 mV over it on
+the former cell. The tt_27 standby power at the lowest set is 2.521 pW,
+against 79.02 pW at 1.8 V and 4.263 pW at the 610.99 mV supply of a worst-case
 design (the highest worst-of-50 bitcell DRV, at fs_125, plus 50 mV). At fs_125
-the set lies 17.8 mV above that fixed supply, so the scheme saves nothing there
-(a ratio of 0.96). The fixed supply clears only the worst of 50, and the array
-estimate at fs_125 (548.98 mV, the Monte Carlo's worst of 256) already uses
-all but 0.27 mV of its 50 mV guard band.
+the set lies 5.2 mV above that fixed supply, so the scheme saves nothing there
+(a ratio of 0.99). The fixed supply clears only the worst of 50, while the
+array estimate at fs_125 (574.44 mV, the Monte Carlo's worst of 256) lies
+13.45 mV above the worst of 50.
 
 .. list-table::
    :header-rows: 1
@@ -819,27 +842,30 @@ all but 0.27 mV of its 50 mV guard band.
        the run, at fs_27, the nominal set cleared the worst of 50 by
        59.95 mV while the 3 sigma row read 36.81 mV.
    * - C1
-     - With the levels fixed, the lowest set lies 59.95 mV (fs_27) to
-       301.55 mV (sf_27) over the worst of 50, and more than 100 mV over it
-       at 12 of 15 corners. From tt_27 to fs_125 the set rises 160.78 mV and
-       the worst bitcell 241.21 mV. At the sf corners the bitcell's DRV is low (190
-       to 246 mV worst of 50), while the slow PMOS header lets ``VVDD`` sag,
-       so even at 0 V every header tried leaves the set 112 to 272 mV over
-       the worst bitcell there. The levels cannot go under 0 V.
+     - With the levels fixed, the lowest set lies 50.52 mV (fs_27) to
+       353.78 mV (sf_m40) over the worst of 50, and more than 100 mV over it
+       at 11 of 15 corners. From tt_27 to fs_125 the set rises 153.12 mV and
+       the worst bitcell 237.41 mV. At the sf corners the bitcell's DRV is low
+       (166 to 218 mV worst of 50), while the slow PMOS header lets ``VVDD``
+       sag, so the sets there stay 266 to 354 mV over it at 65 mV, and the
+       levels cannot go under 0 V.
      - Three attempts within the specification, all in
-       ``runs/standby_power.md``. First, six header lengths from 0.5 to
-       4 um at fixed levels: L 2 and 1.5 um tie on mean excess (142.59 and
-       142.62 mV). Second, levels trimmed once per die for each process
-       corner and fixed over temperature, for every header. The best, L 1 um
-       at tt 40, ss 90, ff 0, sf 0 and fs 120 mV, was run in bench ``gap``:
-       60.19 mV (fs_125) to 196.28 mV (sf_27), 90.85 mV at tt_27, and a least
-       row of 33.62 mV (ss_125). Third, levels trimmed for every corner, as
-       a level with a designed temperature slope would be, on the chosen
-       header. These differ from the per-process trim only at fs_125 (35
-       against 45 mV), since the other processes already sit at 0 V.
+       ``runs/standby_power.md``. First, headers of W 0.5 um and L 0.5 to
+       4 um beside the present 0.42/2 um, at fixed levels: L 2 um leads on
+       mean excess (165.44 mV), with L 3 um next (170.12 mV). Second, levels
+       trimmed once per die for each process corner and fixed over
+       temperature: on the chosen header (tt 0, ss 30, ff 0, sf 0 and
+       fs 65 mV) bench ``gap`` measured an excess of 50.52 to 288.70 mV,
+       85.93 mV at tt_27, with every row met (least 31.38 mV at fs_27); the
+       best header by the prediction, 0.5/0.5 um, measured 103.15 mV at tt_27
+       and missed the 3 sigma row at ss_125 (24.93 mV), because its offsets
+       were the present header's. Third, levels trimmed for every corner, as
+       a level with a designed temperature slope would be: it differs from
+       the per-process trim at ss_27, ss_m40 and fs_m40, and at fs_m40 (55 mV)
+       its run missed the row by 0.75 mV.
      - Open as ``garvis:study:canary_excess``, with these figures. The
-       per-process trim is the alternative that a release with a VCTRL trim
-       would take. It keeps tt_27 under 100 mV but not the sf corners.
+       per-process trim of the chosen header brings tt_27 under 100 mV, but
+       the sf corners stay 205 to 289 mV over their worst bitcell at 0 V.
    * - C2
      - Bench ``gap`` at fs_m40 seed 12 failed its post script. The bitcell
        written to 0 settled at a split of 10% of ``QB`` to the six digits
