@@ -713,9 +713,12 @@ taken:
 
 ``make benchmark`` ran ``signoff sim`` and ``garvis characterise`` on the same
 benches, corners and seeds, one after the other on 8 cores
-(``runs/benchmark.md``, made at commit cfc114f): 54.1 s against 20.5 s, 2.64
-times faster, with every figure within 0.05 mV. An earlier run of the same code
-gave 64.0 s against 21.2 s, 3.02 times. The goal of 5 times is not met, and stays open as
+(``runs/benchmark.md``, made at commit 418676d on the present cell): 33.8 s
+against 12.8 s, 2.64 times faster, and all 110 figures that the two runs have
+in common agree within 0.25 mV (hold SNM at ss_m40). On the former cell, at
+commit cfc114f, it took 54.1 s against 20.5 s, also 2.64 times, and 64.0 s
+against 21.2 s, 3.02 times, in an earlier run of the same code; that run kept
+only the 9 figures of its table. The goal of 5 times is not met, and stays open as
 ``garvis:sizer:benchmark``. The 65 runs of bench ``drv`` take about 2 s each,
 and 0.4 s of every ngspice run is the loading of the kit's models. Two further
 attempts were measured and not taken:
