@@ -674,7 +674,10 @@ The pull-down fault
 ~~~~~~~~~~~~~~~~~~~
 
 The plan's pull-down shrink lowers the PD width until read SNM misses its
-100 mV row. No width that the included models take does that. The kit's model
+100 mV row. On the present cell the fault's sign-off run, PD at 0.42 um with
+AX at 0.6/0.2 um, reads 182.74 mV at sf_125 (``.ci/run`` at commit 5e80803),
+so the fault is still not caught. The figures that follow are of the former
+cell. No width that the included models take does that. The kit's model
 cards bin nfet_01v8 from 0.36 um at L 0.15, but the continuous models that the
 project includes find no model at 0.36 or 0.39 um ("could not find a valid
 modelname"), so 0.42 um is the least width they take. With PD at

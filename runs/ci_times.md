@@ -1,5 +1,24 @@
 # CI times
 
+## The present cell, commit 5e80803
+
+`bash .ci/run` on a clean clone of commit 5e80803 beside a copy of the shared folder, with CI=true
+and an empty HOME, on this workplace's 8-core machine with nothing else running, took 11 min 23 s
+of wall time and 49 min 17 s of CPU time, user and system. The cell is PD 0.6/0.15, AX 0.6/0.2 and
+PU 0.5/0.15 um with the canary header 0.5/2 um at 65 to 205 mV, and the test step holds 451 tests
+and 3 expected failures.
+
+| Step | Wall on 8 cores | CPU | Projected on 2 cores |
+|---|---|---|---|
+| install | 25 s | 24 s | 25 s |
+| build | 2 s | 2 s | 2 s |
+| test | 2 min 24 s | 2 min 26 s | 2 min 24 s |
+| sign-off | 8 min 32 s | 46 min 26 s | 23 min 13 s |
+| gap report | 0.2 s | 0.2 s | 0.2 s |
+| total | 11 min 23 s | 49 min 17 s | about 26 min |
+
+The sections below are the older runs.
+
 ## The L 2 um canary, commit 1856228
 
 `bash .ci/run` on a clean clone of commit 1856228 beside a copy of the shared folder, with CI=true
