@@ -17,6 +17,9 @@ and 3 expected failures.
 | gap report | 0.2 s | 0.2 s | 0.2 s |
 | total | 11 min 23 s | 49 min 17 s | about 26 min |
 
+Run one at a time, 45 `gap` decks of this sign-off step, samples 1 to 3 at each corner, took 1.47 s
+on average against the plan's 2 s (ss_m40 1.89 s, the longest corner). Summed from deck to log,
+bench `drv` took 359 s, 2 min 60 s on 2 cores against its 3 min, `gap` 1022 s and `canary` 41 s.
 The sections below are the older runs.
 
 ## The L 2 um canary, commit 1856228
