@@ -19,7 +19,7 @@ and 3 expected failures.
 
 Run one at a time, 45 `gap` decks of this sign-off step, samples 1 to 3 at each corner, took 1.47 s
 on average against the plan's 2 s (ss_m40 1.89 s, the longest corner). Summed from deck to log,
-bench `drv` took 359 s, 2 min 60 s on 2 cores against its 3 min, `gap` 1022 s and `canary` 41 s.
+bench `drv` took 359 s, just under its 3 min on 2 cores, `gap` 1022 s and `canary` 41 s.
 The sections below are the older runs.
 
 ## The L 2 um canary, commit 1856228
