@@ -144,14 +144,15 @@ def _size(sizing, arguments):
         print(f"garvis: no candidate meets every row; see {arguments.report}", file=sys.stderr)
         return 1
     text = Path(arguments.sizing).read_text()
-    configured = design.configuration_record(text)
+    configured = design.record(text, "configuration")
     note = (f"Device sizes of the 6T bitcell, in um, chosen by `{command}` (garvis/size.py) at commit {commit}.\n"
             f"The tap, the canary header and its VCTRL levels are carried over from `{configured[0]}` at commit\n"
             f"{configured[1]}. Run the commands again rather than editing the values; {arguments.report} has every\n"
             "candidate the search scored.")
     extra = size.search_table(result, limits, command, commit)
-    if "[configuration]" in text:
-        extra += "\n" + text[text.index("[configuration]"):]
+    configuration = design.table_text(text, "configuration")
+    if configuration:
+        extra += "\n" + configuration
     design.dump(result.chosen.sizing, arguments.sizing, note, extra)
     print(f"{arguments.sizing}: {result.chosen.label}, area {result.chosen.area_um2:g} um2")
     return 0
@@ -203,8 +204,8 @@ def _configure(sizing, arguments):
         return 1
     Path(arguments.report).write_text(configure.report(study, power, command, commit, samples_note))
     text = Path(arguments.sizing).read_text()
-    search = text[text.index("[search]"):].split("[configuration]")[0].rstrip() + "\n" if "[search]" in text else ""
-    found = design.search_record(text)
+    search = design.table_text(text, "search")
+    found = design.record(text, "search")
     note = (f"Device sizes of the 6T bitcell, in um, chosen by `{found[0]}` (garvis/size.py) at commit {found[1]}.\n"
             f"The canary header and its VCTRL levels chosen by `{command}`\n"
             f"(garvis/configure.py) at commit {commit}; {arguments.report} has the choice. Run the commands\n"

@@ -170,14 +170,6 @@ def table_from_json(data):
                  {corner: tuple(values) for corner, values in data["drv_mv"].items()})
 
 
-def offsets_to_json(offsets):
-    return [{**dataclasses.asdict(found), "header": [found.header.w, found.header.l]} for found in offsets.values()]
-
-
-def offsets_from_json(data):
-    return {row["corner"]: Offsets(**{**row, "header": design.Device(*row["header"])}) for row in data}
-
-
 def save(path, data):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(data, indent=1))
@@ -618,14 +610,6 @@ def corner_samples(limits, corners, seeds, folder, workers, progress=print):
                                          montecarlo.references_mv(nominal[corner.name]), workers, progress=progress)
         rows += found
     return rows
-
-
-def samples_from_rows(rows):
-    by_corner = {}
-    for row in rows:
-        sample = drvmodel.Sample(**{name: row[name] for name in drvmodel.COLUMNS})
-        by_corner.setdefault(sample.corner, []).append(sample)
-    return by_corner
 
 
 # REPORT

@@ -133,13 +133,19 @@ def dump(sizing, path, note, extra=""):
     return load(path)
 
 
-def search_record(text):
-    """The command and commit of the size search named in a sizing file's [search] table."""
-    search = tomllib.loads(text).get("search", {})
-    return search.get("command", "not recorded"), search.get("commit", "not recorded")
+def record(text, table):
+    """The command and commit that a sizing file's [search] or [configuration] table names."""
+    found = tomllib.loads(text).get(table, {})
+    return found.get("command", "not recorded"), found.get("commit", "not recorded")
 
 
-def configuration_record(text):
-    """The command and commit of the canary configuration named in a sizing file's [configuration] table."""
-    configuration = tomllib.loads(text).get("configuration", {})
-    return configuration.get("command", "not recorded"), configuration.get("commit", "not recorded")
+def table_text(text, table):
+    """The text of a top-level table of a sizing file, from its header to the next top-level table; empty
+    where the file has none."""
+    lines = text.splitlines(keepends=True)
+    starts = [index for index, line in enumerate(lines) if line.strip() == f"[{table}]"]
+    if not starts:
+        return ""
+    end = next((index for index in range(starts[0] + 1, len(lines))
+                if lines[index].startswith("[") and not lines[index].startswith(f"[{table}.")), len(lines))
+    return "".join(lines[starts[0]:end]).rstrip() + "\n"

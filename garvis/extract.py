@@ -5,7 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import layout
+from . import layout, netlist
+from .design import MODELS
 
 CELLS = ("garvis_bitcell", "garvis_canary")
 DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.M)
@@ -57,7 +58,6 @@ def extract(sizing, folder):
 def order_of(text, rows, where):
     """Names of rows (name, kind, drain, gate, source, body) in the order that an extracted netlist lists their
     devices; each device is known by its model, its gate and its two channel nets."""
-    from .design import MODELS
     found = []
     for drain, gate, source, _, model in DEVICE.findall(text):
         channel = {drain.upper(), source.upper()}
@@ -75,6 +75,5 @@ def order_of(text, rows, where):
 
 def device_orders(sizing, folder):
     """Each cell's device names in Magic's order of extraction, so that a seed draws one cell on both netlists."""
-    from .netlist import CELL_DEVICES
     paths = extract(sizing, folder)
-    return {cell: order_of(path.read_text(), CELL_DEVICES[cell], path) for cell, path in paths.items()}
+    return {cell: order_of(path.read_text(), netlist.CELL_DEVICES[cell], path) for cell, path in paths.items()}

@@ -74,7 +74,7 @@ def canary(sizing, order=None):
     return _banner(sizing) + "\n".join(lines) + "\n"
 
 
-def tap(sizing, order=None):
+def tap(sizing):
     # the ties are wires in LVS, so the tap holds no device
     return (_banner(sizing) + f".subckt garvis_tap {' '.join(TAP_PORTS)}\n"
             ".ends garvis_tap\n")
@@ -91,7 +91,7 @@ def write_all(sizing, folder="cells", orders=None):
     written = []
     for name, generator in CELLS.items():
         path = folder / f"{name}.spice"
-        path.write_text(generator(sizing, orders.get(name)))
+        path.write_text(generator(sizing, orders[name]) if name in orders else generator(sizing))
         written.append(path)
     return written
 

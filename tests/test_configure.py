@@ -231,16 +231,19 @@ def test_array_estimate_needs_samples_at_every_corner():
 
 # SIZING FILE
 
-def test_search_record(tmp_path):
-    text = '[search]\ncommand = "garvis size"\ncommit = "abc1234"\n'
-    assert design.search_record(text) == ("garvis size", "abc1234")
-    assert design.search_record("") == ("not recorded", "not recorded")
+def test_record_of_each_table():
+    text = '[search]\ncommand = "garvis size"\ncommit = "abc1234"\n\n[configuration]\ncommand = "garvis configure"\n'
+    assert design.record(text, "search") == ("garvis size", "abc1234")
+    assert design.record(text, "configuration") == ("garvis configure", "not recorded")
+    assert design.record("", "search") == ("not recorded", "not recorded")
 
 
-def test_configuration_record():
-    text = '[configuration]\ncommand = "garvis configure"\ncommit = "abc1234"\n'
-    assert design.configuration_record(text) == ("garvis configure", "abc1234")
-    assert design.configuration_record("") == ("not recorded", "not recorded")
+def test_table_text_ends_at_the_next_table():
+    text = ('kit = "sky130"\n\n[canary.header]\nw = 0.5\n\n[search]\ncommand = "garvis size"\n# a note\n'
+            'drv = { mv = 1 }\n\n[configuration]\ncells = 256\n')
+    assert design.table_text(text, "search") == '[search]\ncommand = "garvis size"\n# a note\ndrv = { mv = 1 }\n'
+    assert design.table_text(text, "configuration") == "[configuration]\ncells = 256\n"
+    assert design.table_text(text, "canary") == ""
 
 
 def test_worst_case_supply():
