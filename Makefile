@@ -6,7 +6,7 @@ ARRAYS = garvis_array8x8 garvis_array16x16
 # post scripts call python3, which must be the one with the package installed
 SIGNOFF = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all netlists layouts benches extracted lock signoff signoff-array antenna array-cells test gap-report agreement characterise size configure benchmark mc2000 crossings clean
+.PHONY: all netlists layouts benches extracted lock signoff signoff-array antenna array-cells sense-offset array-leakage pattern-report test gap-report agreement characterise size configure benchmark mc2000 crossings clean
 all: netlists layouts benches
 
 $(PYTHON): pyproject.toml
@@ -101,6 +101,23 @@ array-cells: extracted benches
 	cp build/extracted/garvis_array16x16.spice build/array_cells_netlists/garvis_array16x16_c.spice
 	$(SIGNOFF) extract signoff/array.toml garvis_array16x16
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m garvis.arraycells
+
+# the input offset of a StrongARM latch of kit devices under mismatch, which sets bench pattern's sense
+# threshold, into runs/sense_offset.md; about 3 minutes on 4 workers
+sense-offset: $(PYTHON)
+	$(PYTHON) -m garvis.senseoffset --workers 4 --out build/sense_offset --report runs/sense_offset.md
+
+# bench leakage's deck at the standby supply, at 1.8 V and at the lowest canary set, beside the lone bitcell,
+# into runs/array_leakage.md; about 5 minutes on 2 workers
+array-leakage: netlists layouts
+	$(SIGNOFF) extract signoff/array.toml garvis_array16x16
+	$(PYTHON) -m garvis.arrayleakage --netlist build/extracted/garvis_array16x16.spice --workers $(WORKERS)
+
+# bench pattern's runs of the last make signoff-array beside a hand RC estimate of the wordline and the read
+# current's estimate of one differential, into runs/pattern.md
+pattern-report: extracted
+	$(SIGNOFF) extract signoff/array.toml garvis_array16x16
+	$(PYTHON) -m garvis.patternreport --netlist build/extracted/garvis_array16x16.spice
 
 test: extracted benches
 	$(PYTHON) -m pytest -q

@@ -1169,3 +1169,81 @@ Magic's extraction and DRC stand in for sign-off's checks.
        1.7 to 12 s and parsing the netlist 70 s, so the make target sets every
        supply by ``alter`` rather than ``alterparam``, whose reset parses the
        array again.
+
+The pattern and leakage benches
+-------------------------------
+
+Bench ``pattern`` runs 16 cycles of writes and reads on the rc-extracted 16x16
+at tt_27, ss_m40, sf_m40 and fs_125. Each column has a PMOS precharge pair
+with an equaliser and a write driver of two series NMOS on each bitline, and
+each wordline is driven by an inverter whose input is a source, all of kit
+devices with their sizes in ``design/sizing.toml``. A read is judged at a
+fixed time after the wordline's driver edge against a threshold of 235 mV,
+6 sigma of the input offset of a StrongARM latch of kit devices at its worst
+corner (``runs/sense_offset.md``). At the end every storage node is read. The
+bench is a command of the arrays' configuration, because it finds the far-end
+wordline node of each row in the extracted netlist.
+
+Three things set its run time. A factorisation of the rc-extracted 16x16 costs
+about 0.15 s, so the transient's cost is its count of Newton iterations. Every
+source corner is a breakpoint that shortens the steps after it, so the gate
+sources switch at two times a cycle only. With ``.ic`` values and an operating
+point, Newton found no solution at sf_m40, and dynamic gmin stepping took over
+four minutes, with node sets on every piece of the supply and bitline nets as
+well. The transient therefore starts from initial values (``uic``) on every
+piece of the extracted nets.
+
+The runs that set the deck were made on the 16 cycles at tt_27, several at
+once on this machine's 8 cores, with the decks of ``garvis/pattern.py`` at
+commit c117dc9 with local changes:
+
+- Four edge times a cycle and a cycle of 2.2 ns, with ``reltol=1e-3``: 573
+  and 582 s (trapezoidal and Gear), 3158 and 3306 Newton iterations.
+- Two edge times a cycle and a cycle of 1.5 ns: 360 s with ``reltol=1e-3``,
+  333 s with ``reltol=3e-3 vntol=1e-5`` and 295 s with ``reltol=1e-2
+  vntol=1e-5``, 1597 to 1882 iterations. Every run had 411 to 428 time
+  points, set by the breakpoints rather than by the truncation error.
+- The other matrix solver (``sparse``) ran over 7 minutes on three cycles
+  alone, and was stopped.
+- With the chosen settings and a time point at each sense time, a rerun with
+  ``reltol=1e-3`` and a step of at most 100 ps moved no read's differential by
+  more than 38.5 mV on differentials over 1 V. ``make pattern-report``
+  repeats that comparison.
+- At sf_m40 the operating point under the ``.ic`` values took 270 s of gmin
+  stepping, and node sets did not help. The start from initial values took
+  440 s in all at sf_m40 with four runs at once. At all four corners it gave
+  the operating point's figures within 0.05 mV and 0.05 ps (``make
+  signoff-array`` and ``signoff sim signoff/array.toml pattern``, both at
+  commit c117dc9 with local changes).
+
+A corner still takes about 400 s with four runs at once, against the plan's
+3 minutes, and the budget stays open in ``signoff/pending``.
+
+Bench ``leakage`` reads the 16x16's supply current holding a checkerboard in
+standby at each of the 15 corners, at the worst bitcell DRV of bench gap plus
+50 mV from the strict gap table. ``make array-leakage`` runs the same deck at
+1.8 V and at the lowest canary set, where the lone bitcell's leakage is known,
+and the array's current over 256 agrees with the lone cell's within 0.04% at
+every corner and both supplies (``runs/array_leakage.md``). The taps and the
+edges hold no device, so nothing else was expected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 18
+     - The poly wordline of a 16-cell row is about 14 kOhm, and an
+       extraction with capacitance only shows every column's wordline
+       rising at once.
+     - The 16x16 is extracted with resistance, the bench reads the far-end
+       wordline at the far column's access gate, and the sense time and
+       the write pulse were chosen from the far column.
+     - ``runs/pattern.md``, made by ``make pattern-report`` from the runs of
+       bench ``pattern`` in sign-off. It gives the far-end delay at each of
+       the four corners beside a hand RC estimate of the poly line, the
+       time each write takes to flip the far-column cell, and a read's
+       differential beside the read current's estimate.

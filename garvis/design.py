@@ -81,19 +81,7 @@ def load(path="design/sizing.toml"):
     devices = {}
     for group, name in [("bitcell", name) for name in DEVICES] + [("canary", "header")]:
         where = f"{group}.{name}"
-        table = (bitcell if group == "bitcell" else canary).get(name)
-        if not isinstance(table, dict):
-            raise SizingError(f"{path}: missing key {where}")
-        w = _number(table, "w", where, path)
-        l = _number(table, "l", where, path)
-        if w < MIN_W:
-            raise SizingError(f"{path}: key {where}.w = {w} is under the model's {MIN_W} um")
-        if l < MIN_L:
-            raise SizingError(f"{path}: key {where}.l = {l} is under the model's {MIN_L} um")
-        for key, value in (("w", w), ("l", l)):
-            if abs(value / GRID - round(value / GRID)) > 1e-6:
-                raise SizingError(f"{path}: key {where}.{key} = {value} is off the {GRID} um grid")
-        devices[name] = Device(w, l)
+        devices[name] = _device((bitcell if group == "bitcell" else canary).get(name), where, path)
 
     settings = canary.get("vctrl_mv")
     if settings is None:
@@ -112,12 +100,53 @@ def load(path="design/sizing.toml"):
                   **devices)
 
 
+# the pattern bench's periphery, in the bench and not drawn: its device names and their models
+PERIPHERY = {"precharge": "sky130_fd_pr__pfet_01v8", "equaliser": "sky130_fd_pr__pfet_01v8",
+             "write": "sky130_fd_pr__nfet_01v8", "wordline_p": "sky130_fd_pr__pfet_01v8",
+             "wordline_n": "sky130_fd_pr__nfet_01v8"}
+
+
+def _device(table, where, path):
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: missing key {where}")
+    w = _number(table, "w", where, path)
+    l = _number(table, "l", where, path)
+    if w < MIN_W:
+        raise SizingError(f"{path}: key {where}.w = {w} is under the model's {MIN_W} um")
+    if l < MIN_L:
+        raise SizingError(f"{path}: key {where}.l = {l} is under the model's {MIN_L} um")
+    for key, value in (("w", w), ("l", l)):
+        if abs(value / GRID - round(value / GRID)) > 1e-6:
+            raise SizingError(f"{path}: key {where}.{key} = {value} is off the {GRID} um grid")
+    return Device(w, l)
+
+
+def periphery(path="design/sizing.toml"):
+    """The pattern bench's periphery devices by name, from the [periphery] tables of the sizing file."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: sizing file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML: {error}") from None
+    table = _table(data, "periphery", path)
+    return {name: _device(table.get(name), f"periphery.{name}", path) for name in PERIPHERY}
+
+
 def _size(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 def dump(sizing, path, note, extra=""):
-    """Writes a sizing file that load() reads back; note heads it and extra tables follow."""
+    """Writes a sizing file that load() reads back; note heads it and extra tables follow, and the file's
+    [periphery] tables, which the size search and the configuration do not choose, are kept."""
+    try:
+        kept = table_text(Path(path).read_text(), "periphery")
+    except FileNotFoundError:
+        kept = ""
+    if kept and "[periphery" not in extra:
+        extra = kept + ("\n" + extra if extra else "")
     lines = [f"# {line}" for line in note.splitlines()] + [f'kit = "{KIT}"', ""]
     for name in DEVICES:
         device = sizing.device(name)

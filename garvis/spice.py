@@ -28,7 +28,9 @@ MODEL_FILES = (
     "rescap/res_typical__cap_typical__lin.spice",
 )
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.M | re.I)
+# ngspice ends a transient whose step fell too small with a message that is not an error line, and goes on
+# with the control block and exits cleanly, so that message fails a run too
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.M | re.I)
 
 
 class SpiceError(RuntimeError):
@@ -94,4 +96,30 @@ def run(deck, folder, timeout=600):
     stray = out.read_text(errors="replace")
     if code != 0 or ERROR_LINE.search(text) or ERROR_LINE.search(stray):
         raise SpiceError(f"ngspice failed (exit {code}), see {log}")
+    return text
+
+
+def batch(deck, folder, stem, timeout=3600):
+    """Runs a deck as stem.sp in folder by ngspice directly, with one thread in the kit's compatibility mode, for
+    the decks that sign-off's commands write; an error line, a non-zero exit or no log fails."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{stem}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+    log = folder / f"{stem}.log"
+    log.unlink(missing_ok=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s, see {log}") from None
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    if not log.is_file():
+        raise SpiceError(f"ngspice wrote no log in {folder}")
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or ERROR_LINE.search(text + result.stdout + result.stderr):
+        raise SpiceError(f"ngspice failed (exit {result.returncode}), see {log}")
     return text

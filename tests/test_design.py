@@ -67,3 +67,57 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         design.load(path)
     assert str(path) in str(error.value)
     assert f"key {key}" in str(error.value)
+
+
+# PERIPHERY
+PERIPHERY = """
+[periphery]
+
+[periphery.precharge]
+w = 1
+l = 0.15
+
+[periphery.equaliser]
+w = 0.5
+l = 0.15
+
+[periphery.write]
+w = 1.5
+l = 0.15
+
+[periphery.wordline_p]
+w = 2
+l = 0.15
+
+[periphery.wordline_n]
+w = 1
+l = 0.15
+"""
+
+
+def test_the_periphery_loads_and_a_dump_keeps_it(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text(CASE.read_text() + PERIPHERY)
+    assert design.periphery(path)["write"] == design.Device(1.5, 0.15)
+
+    design.dump(design.load(path), path, "rewritten")
+    assert design.periphery(path)["wordline_p"] == design.Device(2.0, 0.15)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("[periphery.equaliser]\nw = 0.5\nl = 0.15\n", "", "periphery.equaliser"),
+    ("w = 1.5", "w = 0.4", "periphery.write.w"),
+    ("w = 2\nl = 0.15", "w = 2\nl = 0.14", "periphery.wordline_p.l"),
+], ids=["missing-device", "narrow-width", "short-length"])
+def test_a_bad_periphery_names_file_and_key(tmp_path, old, new, key):
+    path = tmp_path / "sizing.toml"
+    assert old in PERIPHERY
+    path.write_text(CASE.read_text() + PERIPHERY.replace(old, new, 1))
+    with pytest.raises(design.SizingError) as error:
+        design.periphery(path)
+    assert f"key {key}" in str(error.value)
+
+
+def test_a_file_without_a_periphery_fails(tmp_path):
+    with pytest.raises(design.SizingError, match="missing key periphery"):
+        design.periphery(CASE)

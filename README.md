@@ -23,6 +23,9 @@ packages of `pyproject.toml`):
     make antenna     # Magic's antenna check of both arrays, which sign-off does not run
     make array-cells # butterflies and DRV of five cells inside the extracted 16x16 into runs/array_cells.md
     make crossings   # the cells at 1.62 and 1.98 V, under mismatch, with scaled wiring and moved VCTRL, into runs/crossings.md
+    make sense-offset    # a StrongARM latch's input offset under mismatch, bench pattern's sense threshold, into runs/sense_offset.md
+    make array-leakage   # the 16x16's standby current at three supplies beside the lone bitcell, into runs/array_leakage.md
+    make pattern-report  # bench pattern's runs of the last make signoff-array, with the hand estimates, into runs/pattern.md
 
 The project needs these tools on the machine: `signoff`, Magic, Netgen, KLayout and ngspice, with
 the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line
@@ -55,6 +58,9 @@ the registry, so none was replaced.
 | `garvis/configure.py` | `garvis configure`: the canary header and its eight VCTRL levels, confirmed by bench gap |
 | `garvis/crossings.py` | `make crossings`: the cells where supply, mismatch, wiring and VCTRL cross beyond the 15 corners, checked against `signoff sim` |
 | `garvis/leakage.py` | bench `leakage`, the bitcell's standby current, and the sum over its leaking devices as a second method |
+| `garvis/pattern.py`, `garvis/patternreport.py` | bench `pattern` of the arrays' sign-off, 16 cycles on the extracted 16x16 with a periphery of kit devices, and `make pattern-report` |
+| `garvis/arrayleakage.py` | bench `leakage` of the arrays' sign-off, the 16x16's standby current, and `make array-leakage` |
+| `garvis/senseoffset.py` | `make sense-offset`: the input offset of a StrongARM latch of kit devices, which sets bench pattern's sense threshold |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
 | `runs/` | measured CI times and characterisation reports |
@@ -124,6 +130,18 @@ Instances are named `xr{row}c{column}` (bitcells), `xt{row}_{k}` (taps) and `xe{
 (edges) in the netlist and in the layout. Make merges each array's netlist with its cells' into
 `build/spice/` for LVS, and Magic writes the merged GDS. `signoff/array.toml` judges the two arrays;
 the tap and the edge hold no device and are judged inside them.
+
+Bench `pattern` writes and reads the rc-extracted 16x16 in 16 cycles at tt_27, ss_m40, sf_m40 and
+fs_125, through a periphery of kit devices in the bench: a PMOS precharge pair with an equaliser
+and a write driver of two series NMOS on each bitline, and an inverter on each wordline. A read
+is wrong when its differential at the sense point is under 235 mV, 6 sigma of a StrongARM
+latch's input offset (`runs/sense_offset.md`), and every storage node is read at the end. It
+runs as a command of the configuration (`python3 -m garvis.pattern`), because it finds the
+far-end wordline node of each row in the extracted netlist, and its transient starts from
+initial values on every piece of the extracted nets. Bench `leakage` reads the 16x16's supply
+current in standby at each corner's worst bitcell DRV of bench gap plus 50 mV, from
+`runs/bitcell_gap.md`. `runs/pattern.md` and `runs/array_leakage.md` compare both with a second
+method.
 
 ## Sizer
 
