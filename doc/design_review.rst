@@ -1244,6 +1244,8 @@ edges hold no device, so nothing else was expected.
        the write pulse were chosen from the far column.
      - ``runs/pattern.md``, made by ``make pattern-report`` from the runs of
        bench ``pattern`` in sign-off. It gives the far-end delay at each of
-       the four corners beside a hand RC estimate of the poly line, the
-       time each write takes to flip the far-column cell, and a read's
-       differential beside the read current's estimate.
+       the four corners beside a hand RC estimate of the poly line (212 to
+       224 ps against 198 ps), the time each write takes to flip the
+       far-column cell (442 to 454 ps), and a read's differential beside
+       the read current's estimate, which misses at the sense time and is
+       open in ``signoff/pending``.

@@ -278,8 +278,8 @@ def report(found, corners, run_name, sets, command_line, seconds, workers):
     lines = [
         "# Standby leakage of the 16x16",
         "",
-        f"Made by `{command_line}` at commit {commit}, on the rc-extracted 16x16 that `signoff extract` "
-        "writes for the arrays' configuration. The {len(found)} runs took {seconds:.0f} s with {workers} workers.",
+        f"Made by `{command_line}` at commit {commit}, on the rc-extracted 16x16 that sign-off extracts "
+        f"for the arrays' configuration. The {len(found)} runs took {seconds:.0f} s with {workers} workers.",
         "",
         "The array holds a checkerboard with every wordline on VSS and every bitline at the supply. The standby "
         f"supply is each corner's highest bitcell DRV over the {SAMPLES} samples of bench gap plus "

@@ -141,6 +141,18 @@ def threshold_time_ps(run_folder, column=pattern.COLUMNS - 1):
     return longest
 
 
+def slope_current_ua(run_folder, capacitance_f, index, column=0, upper=1.5, lower=1.0):
+    """The current that discharges the low bitline of one read between upper and lower volts, from its slope on
+    capacitance_f: the near column, whose wordline is up within about 100 ps."""
+    reads, _ = pattern.expected()
+    line = f"blb{column}" if reads[index][column] else f"bl{column}"
+    time, bitlines = pattern.read_columns(Path(run_folder) / pattern.BITLINES_FILE, [line])
+    start = pattern.wordline_edge_ps(index) * 1e-12
+    first = pattern.crossing(time, bitlines[line], upper, start, rising=False)
+    second = pattern.crossing(time, bitlines[line], lower, start, rising=False)
+    return 1e6 * capacitance_f * (upper - lower) / (second - first)
+
+
 # THE SIMULATOR SETTINGS
 def tight_run(folder, header_path, netlist_path, supply, far_nodes):
     """The bench's deck at tighter settings (pattern.TIGHT), run in folder, for comparison with a sign-off run."""
@@ -169,6 +181,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/pattern_report")
     parser.add_argument("--report", default="runs/pattern.md")
     parser.add_argument("--run", default="`make signoff-array`", help="names the sign-off run in the report")
+    parser.add_argument("--kept-tight", action="store_true",
+                        help="read the tighter run that an earlier call left in OUT/tight rather than run it again")
     arguments = parser.parse_args(argv)
     try:
         limits = spec.load(arguments.limits)
@@ -182,7 +196,7 @@ def main(argv=None):
             folder = Path(arguments.runs) / corner.name
             if not folder.is_dir():
                 raise ReportError(f"{folder}: no pattern run at {corner.name}")
-            found[corner.name] = pattern.figures(folder, corner.vdd, far)
+            found[corner.name] = pattern.figures(folder, runner.SUPPLY_V, far)
             found[corner.name]["threshold_ps"] = threshold_time_ps(folder)
         hand = hand_wordline(sizing, netlist)
         corner = limits.corner(CHECK_CORNER)
@@ -190,31 +204,37 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         header = out / "header.spice"
         header.write_text(spice.header(corner.process, corner.temp) + "\n")
-        capacitance = bitline_capacitance_f(out / "capacitance", header.resolve(), netlist.resolve(), corner.vdd)
+        capacitance = bitline_capacitance_f(out / "capacitance", header.resolve(), netlist.resolve(), runner.SUPPLY_V)
         current = read_current_ua(out / "read", corner.process, corner.temp)
-        check = check_read(Path(arguments.runs) / CHECK_CORNER, far, corner.vdd, current, capacitance)
-        tight = tight_run(out / "tight", header.resolve(), netlist.resolve(), corner.vdd, far)
-        tight_figures = pattern.figures(tight, corner.vdd, far)
+        check = check_read(Path(arguments.runs) / CHECK_CORNER, far, runner.SUPPLY_V, current, capacitance)
+        if arguments.kept_tight:
+            tight = out / "tight"
+        else:
+            tight = tight_run(out / "tight", header.resolve(), netlist.resolve(), runner.SUPPLY_V, far)
+        tight_figures = pattern.figures(tight, runner.SUPPLY_V, far)
         change = largest_change_mv(Path(arguments.runs) / CHECK_CORNER, tight)
+        slope = slope_current_ua(tight, capacitance, check["cycle"] - 1)
     except (ReportError, pattern.PatternError, spec.SpecError, design.SizingError, runner.RunError,
             spice.SpiceError) as error:
         print(f"garvis: {error}", file=sys.stderr)
         return 1
     from .cli import _commit
     commit = _commit()
+    command = "python -m garvis.patternreport " + " ".join(sys.argv[1:] if argv is None else argv)
     Path(arguments.report).write_text(report(found, hand, check, current, capacitance, arguments.run, commit,
-                                             design.periphery(), tight_figures, change))
+                                             design.periphery(), tight_figures, change, slope, command))
     print(f"wrote {arguments.report}")
     return 0 if check["agrees"] else 1
 
 
-def report(found, hand, check, current_ua, capacitance_f, run, commit, periphery, tight, change):
+def report(found, hand, check, current_ua, capacitance_f, run, commit, periphery, tight, change, slope_ua,
+           command="python -m garvis.patternreport"):
     timing = pattern.TIMING
     lines = [
         "# Write-and-read pattern on the extracted 16x16",
         "",
-        f"Figures of bench pattern from {run} at commit {commit}, read again by "
-        "`python -m garvis.patternreport`, which also made the estimates below.",
+        f"Figures of bench pattern from {run}, read again by `{command}` at commit {commit}, which also made the "
+        "estimates below.",
         "",
         "## Results",
         "",
@@ -264,7 +284,11 @@ def report(found, hand, check, current_ua, capacitance_f, run, commit, periphery
         f"reaching 50% to the sense time, that current gives {check['estimated_mv']:.1f} mV, a ratio of "
         f"{check['simulated_mv'] / check['estimated_mv']:.2f}. The check asks for a ratio within "
         f"{1 / AGREEMENT_RATIO:.2f} to {AGREEMENT_RATIO:g}, which a factor of 2 in the current, the interval or "
-        "the capacitance would leave.",
+        f"the capacitance would leave, and the ratio is {'within' if check['agrees'] else 'outside'} it.",
+        "",
+        f"Where the bitline is still far from VSS, the slope gives the current. In the same read at {CHECK_CORNER}, "
+        f"rerun with the tighter settings below, column 0's low bitline falls from 1.5 to 1.0 V at a rate that on "
+        f"{capacitance_f * 1e15:.2f} fF is {slope_ua:.1f} uA, {slope_ua / current_ua:.2f} of bench read's current.",
         "",
         "## Timing",
         "",

@@ -102,3 +102,17 @@ def test_agreement_with_the_lone_cell_either_way_and_a_lone_current_of_zero():
     assert arrayleakage.agreement(100.0, 101.0) == pytest.approx(-0.990099, rel=1e-5)
     with pytest.raises(arrayleakage.ArrayLeakageError, match="not positive"):
         arrayleakage.agreement(1.0, 0.0)
+
+
+def test_the_report_names_its_run_and_the_highest_current_in_either_order():
+    from garvis import spec
+    corners = [spec.Corner("tt_27", "tt", 27), spec.Corner("fs_125", "fs", 125)]
+    sets = arrayleakage.set_supplies()
+    for high, low in (("tt_27", "fs_125"), ("fs_125", "tt_27")):
+        found = {}
+        for name, current in ((high, 5.0), (low, 2.0)):
+            for kind, supply in (("standby", 400.0), ("full", 1800.0), ("set", sets[name]["set_mv"])):
+                found[(name, kind)] = {"standby_na": current, "cell_pa": 1000 * current / 256, "supply_mv": supply}
+        text = arrayleakage.report(found, corners, "a test run", sets, "python -m garvis.arrayleakage", 12.0, 2)
+        assert "{" not in text and "The 6 runs took 12 s with 2 workers" in text
+        assert f"The highest standby current is 5 nA at {high}." in text

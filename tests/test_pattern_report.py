@@ -63,3 +63,44 @@ def test_a_run_without_its_files_fails_the_report(tmp_path):
         patternreport.threshold_time_ps(tmp_path)
     with pytest.raises(pattern.PatternError, match="missing"):
         patternreport.check_read(tmp_path, FAR, SUPPLY, 40.0, 20e-15)
+
+
+def test_the_report_is_written_from_four_corners_of_runs(tmp_path, monkeypatch):
+    netlist = tmp_path / "array.spice"
+    lines = [".subckt garvis_array16x16 BL15 VDD VSS", "C1 WL0 VSS 1e-14", "R1 VDD VDD__label0xt1 2"]
+    for row in sorted({cycle.row for cycle in pattern.CYCLES}):
+        lines.append(f"X{row} xr{row}c15_q WL{row}__far BL15 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.2")
+    netlist.write_text("\n".join(lines + [".ends"]) + "\n")
+    runs = tmp_path / "runs"
+    for corner in ("tt_27", "ss_m40", "sf_m40", "fs_125"):
+        (runs / corner).mkdir(parents=True)
+        _write_run(runs / corner)
+    monkeypatch.setattr(patternreport, "bitline_capacitance_f", lambda *arguments: 20e-15)
+    monkeypatch.setattr(patternreport, "read_current_ua", lambda *arguments: 40.0)
+    monkeypatch.setattr(patternreport, "tight_run", lambda *arguments: runs / "tt_27")
+    monkeypatch.setattr(patternreport, "slope_current_ua", lambda *arguments: 30.0)
+    report = tmp_path / "pattern.md"
+    code = patternreport.main(["--runs", str(runs), "--netlist", str(netlist), "--out", str(tmp_path / "out"),
+                               "--report", str(report), "--run", "a test"])
+    text = report.read_text()
+    assert "| sf_m40 | 0 | 0 | 0 | 400.0 |" in text
+    assert "moves by more than 0.0 mV" in text
+    # 40 uA over the 625 ps from the far end's 50% to the sense time on 20 fF is 1250 mV, against 400 mV
+    assert "gives 1250.0 mV, a ratio of 0.32" in text
+    assert "is 30.0 uA, 0.75 of bench read's current" in text
+    assert code == 1
+
+
+def test_the_slope_current_of_a_falling_bitline(tmp_path):
+    reads, _ = pattern.expected()
+    index = sorted(reads)[0]
+    line = "blb0" if reads[index][0] else "bl0"
+    edge = pattern.wordline_edge_ps(index)
+    names = ["bl0", "blb0"]
+    rows = [(0, 1.8, 1.8), (edge, 1.8, 1.8), (edge + 100, 1.8, 1.8), (edge + 200, 1.3, 1.3), (edge + 300, 0.8, 0.8),
+            (pattern.stop_ps(), 0.8, 0.8)]
+    text = "time " + " ".join(names) + "\n"
+    text += "".join(f"{at * 1e-12:.9e} {value:.4f} {other:.4f}\n" for at, value, other in rows)
+    (tmp_path / pattern.BITLINES_FILE).write_text(text)
+    # 0.5 V in 100 ps on 20 fF is 100 uA
+    assert patternreport.slope_current_ua(tmp_path, 20e-15, index) == pytest.approx(100.0)

@@ -1,8 +1,8 @@
 # Standby leakage of the 16x16
 
-Made by `python -m garvis.arrayleakage --netlist build/extracted/garvis_array16x16.spice --workers 3` at commit c117dc9, on the rc-extracted 16x16 of `make signoff-array`. The 45 runs took 271 s with 3 workers.
+Made by `python -m garvis.arrayleakage --netlist /tmp/tmp.Ao5xA7hOpL/main/build/signoff/array/netlists/garvis_array16x16.spice --workers 4` at commit 1fafcef with local changes, on the rc-extracted 16x16 that sign-off extracts for the arrays' configuration. The 45 runs took 162 s with 4 workers.
 
-The array holds a checkerboard with every wordline on VSS and every bitline at the supply. The standby supply is each corner's highest bitcell DRV over the 50 samples of bench gap plus 50 mV, from the strict gap table of the sign-off step of .ci/run at commit 5e80803. The set is the lowest canary set of the standby power table of the canary configuration, where the lone bitcell's leakage (schematic, bench leakage) was measured. Per cell is the array's supply current over 256.
+The array holds a checkerboard with every wordline on VSS and every bitline at the supply. The standby supply is each corner's highest bitcell DRV over the 50 samples of bench gap plus 50 mV, from the strict gap table of the sign-off step of .ci/run at commit 5e80803. The set is the lowest canary set of the standby power table of the canary configuration, where the lone bitcell's leakage (schematic, bench leakage) was measured. Per cell is the array's supply current over 256. The taps and edges hold no device, so the array's current over 256 should equal the lone cell's, and the columns of the difference are the second method for both benches. The lone cell's figures are printed to four digits.
 
 | corner | standby supply (mV) | array at it (nA) | at 1.8 V (nA) | per cell (pA) | lone cell (pA) | array less lone (%) | set (mV) | array at the set (nA) | per cell (pA) | lone cell (pA) | array less lone (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

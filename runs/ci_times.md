@@ -1,5 +1,31 @@
 # CI times
 
+## Benches pattern and leakage, commit 1fafcef
+
+`bash .ci/run` on a clean clone of commit 1fafcef beside a copy of the shared folder, with CI=true and
+an empty HOME, on this workplace's 8-core machine, took 21 min 19 s of wall time and 95 min 28 s of
+CPU time, user and system, with nothing else running. The array's sign-off now runs bench
+`pattern` at four corners and bench `leakage` at 15, and the test step holds 584 tests and 3
+expected failures.
+
+| Step | Wall on 8 cores | CPU | Projected on 2 cores | Plan's budget on 2 cores |
+|---|---|---|---|---|
+| install | 34 s | 33 s | 34 s | |
+| build | 6 s | 6 s | 6 s | 2 min |
+| test | 2 min 49 s | 2 min 52 s | 2 min 52 s | 3 min |
+| bitcell sign-off | 10 min 47 s | 59 min 4 s | 29 min 32 s | |
+| gap report | 0.2 s | 0.2 s | 0.2 s | |
+| antenna check of both arrays | 8 s | 8 s | 8 s | 4 min with DRC, LVS and extraction |
+| array sign-off: DRC, LVS, extraction, `array_cell`, `pattern`, `leakage` and three faults | 6 min 55 s | 32 min 45 s | 16 min 22 s | 2 min for `array_cell`, 6 min for `pattern`, 2 min for `leakage` |
+| total | 21 min 19 s | 95 min 28 s | about 50 min | 60 min |
+
+The projection halves each step's CPU time. In the array's sign-off the four `pattern` runs took
+351 to 373 s each (fs_125 the shortest, sf_m40 the longest), 24 min in all, and the 15 `leakage`
+runs 20 to 25 s each, 5 min 43 s in all, each measured from its command file to its last log with
+the runs sharing the machine. Alone, a `leakage` run took 12.7 s, most of it ngspice reading the
+16x16. Both benches are over the plan's budget, which `signoff/pending` keeps open. The sections
+below are the older runs.
+
 ## Bench array_cell and the layout faults, commit 30223a3
 
 `bash .ci/run` on a clean clone of commit 30223a3 beside a copy of the shared folder, with CI=true
