@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 from . import benches, runner, spec, spice
+from .measure import MeasureError, cells_not_holding, read_storage_nodes
 
 ARRAY = "garvis_array16x16"
 ROWS = 16
@@ -109,7 +110,8 @@ def standby_supply_mv(corner, path=GAP_TABLE):
 
 # THE DECK
 def checkerboard():
-    return {(row, column): (row + column) % 2 for row in range(ROWS) for column in range(COLUMNS)}
+    """Q of every cell by (row, column), as benches.checkerboard sets them."""
+    return {benches.cell_position(cell["name"]): cell["state"] for cell in benches.checkerboard(ROWS, COLUMNS)}
 
 
 def deck(header_path, netlist_path, supply_mv):
@@ -150,28 +152,12 @@ def read_currents(path):
 
 
 def lost_cells(path, supply_mv):
-    """Cells of the checkerboard whose higher node is not the written one by more than half the supply."""
-    path = Path(path)
+    """Cells of the checkerboard whose higher node is not the written one by more than half the supply, by name."""
     try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise ArrayLeakageError(f"{path}: missing") from None
-    pattern = checkerboard()
-    seen, lost = set(), []
-    for number, line in enumerate(lines, 1):
-        parts = line.split()
-        if len(parts) != 3 or not re.match(r"^xr\d+c\d+$", parts[0]):
-            raise ArrayLeakageError(f"{path}:{number}: not 'name q qb': {line.strip()!r}")
-        key = benches.cell_position(parts[0])
-        q, qb = (_number(value, path, parts[0]) for value in parts[1:])
-        seen.add(key)
-        split = q - qb if pattern.get(key) else qb - q
-        if split <= supply_mv / 2000:
-            lost.append(parts[0])
-    missing = set(pattern) - seen
-    if missing:
-        raise ArrayLeakageError(f"{path}: {len(missing)} cells not read")
-    return lost
+        lost = cells_not_holding(read_storage_nodes(path), checkerboard(), supply_mv / 1000)
+    except MeasureError as error:
+        raise ArrayLeakageError(f"{path}: {error}") from None
+    return [f"xr{row}c{column}" for row, column in lost]
 
 
 def figures(folder, supply_mv):

@@ -1,6 +1,7 @@
 """Signed butterfly SNM and the checks on search records that the bench post scripts use."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,36 @@ def read_table(path, columns=2):
     if not rows:
         raise MeasureError(f"{path}: no data")
     return np.array(rows)
+
+
+def read_storage_nodes(path):
+    """Q and QB of each bitcell of an array by (row, column), from lines 'xr{row}c{column} q qb'."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise MeasureError(f"{path}: missing") from None
+    cells = {}
+    for number, line in enumerate(lines, 1):
+        parts = line.split()
+        found = re.match(r"^xr(\d+)c(\d+)$", parts[0]) if len(parts) == 3 else None
+        if not found:
+            raise MeasureError(f"{path}:{number}: not 'name q qb': {line.strip()!r}")
+        try:
+            cells[(int(found.group(1)), int(found.group(2)))] = (float(parts[1]), float(parts[2]))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    return cells
+
+
+def cells_not_holding(cells, state, supply):
+    """The cells, sorted, whose expected high node is not above the other by more than half the supply in volts;
+    state is each cell's expected Q. A cell of state missing from cells fails."""
+    missing = sorted(set(state) - set(cells))
+    if missing:
+        raise MeasureError(f"{len(missing)} cells not read, the first xr{missing[0][0]}c{missing[0][1]}")
+    return [key for key, bit in sorted(state.items())
+            if (cells[key][0] - cells[key][1] if bit else cells[key][1] - cells[key][0]) <= supply / 2]
 
 
 def read_vtc(path):

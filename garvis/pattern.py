@@ -221,16 +221,16 @@ def far_end_nodes(netlist_path, rows, column):
     except OSError as error:
         raise PatternError(f"{netlist_path}: {error.strerror}") from None
     bitline = _pieces(f"BL{column}")
+    storages = {row: _pieces(f"xr{row}c{column}_q") for row in rows}
     found = {}
     for line in text.splitlines():
         parts = line.split()
         if len(parts) < 6 or not parts[0].upper().startswith("X") or "nfet" not in parts[5]:
             continue
         drain, gate, source = parts[1:4]
-        for row in rows:
-            storage = _pieces(f"xr{row}c{column}_q")
+        for row, storage in storages.items():
             if ((storage.match(drain) and bitline.match(source)) or (storage.match(source) and bitline.match(drain))):
-                if not re.match(rf"^WL{row}(__\S+)?$", gate):
+                if not _pieces(f"WL{row}").match(gate):
                     raise PatternError(f"{netlist_path}: the access device of xr{row}c{column} has its gate on {gate}, "
                                        f"not on WL{row}")
                 if found.get(row, gate) != gate:
@@ -371,42 +371,6 @@ def read_errors(differentials_mv, word, threshold_mv=THRESHOLD_MV):
     return errors, margins
 
 
-def read_cells(path, supply):
-    """Q and QB of every cell at the end of the run, from lines 'name q qb'."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise PatternError(f"{path}: missing") from None
-    cells = {}
-    pattern = re.compile(r"^xr(\d+)c(\d+)$")
-    for number, line in enumerate(lines, 1):
-        parts = line.split()
-        if len(parts) != 3 or not pattern.match(parts[0]):
-            raise PatternError(f"{path}:{number}: not 'name q qb': {line.strip()!r}")
-        try:
-            q, qb = float(parts[1]), float(parts[2])
-        except ValueError:
-            raise PatternError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        row, column = benches.cell_position(parts[0])
-        cells[(row, column)] = (q, qb)
-    return cells
-
-
-def cell_errors(cells, state, supply):
-    """Cells that do not hold their expected value at the end: the expected high node must lie above the other
-    by more than half the supply. A cell missing from the file fails."""
-    missing = sorted(set(state) - set(cells))
-    if missing:
-        raise PatternError(f"{len(missing)} cells were not read at the end, the first xr{missing[0][0]}c{missing[0][1]}")
-    wrong = []
-    for key, bit in sorted(state.items()):
-        q, qb = cells[key]
-        if (q - qb if bit else qb - q) <= supply / 2:
-            wrong.append(key)
-    return wrong
-
-
 def write_time_ps(folder, cycles=CYCLES, timing=TIMING):
     """The longest time from a write's driver edge to the far-column cell's storage nodes crossing, over the
     writes that flip that cell, or None where none of them crossed before its wordline fell. A write that
@@ -435,11 +399,17 @@ def write_time_ps(folder, cycles=CYCLES, timing=TIMING):
     return longest
 
 
-def sense_differentials_mv(folder, cycles=CYCLES, timing=TIMING):
-    """BL less BLB of every column at every read's sense time, by (cycle index, column)."""
-    reads, _ = expected(cycles)
+def read_bitlines(folder):
+    """The time and every bitline of a run's bitline file."""
     names = [f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)]
-    time, bitlines = read_columns(Path(folder) / BITLINES_FILE, names)
+    return read_columns(Path(folder) / BITLINES_FILE, names)
+
+
+def sense_differentials_mv(folder, cycles=CYCLES, timing=TIMING, bitlines=None):
+    """BL less BLB of every column at every read's sense time, by (cycle index, column); bitlines is the run's
+    bitline file as read_bitlines gives it, read here where it is not given."""
+    reads, _ = expected(cycles)
+    time, bitlines = bitlines or read_bitlines(folder)
     found = {}
     for index in reads:
         when = sense_time_ps(index, timing) * 1e-12
@@ -452,11 +422,12 @@ def figures(folder, supply, far_nodes, cycles=CYCLES, timing=TIMING, threshold_m
     """Errors, the smallest differential at the sense point and the wordline delays of one run's files."""
     folder = Path(folder)
     reads, state = expected(cycles)
-    time, _ = read_columns(folder / BITLINES_FILE, [])
+    bitlines = read_bitlines(folder)
+    time = bitlines[0]
     if time[-1] < stop_ps(cycles, timing) * 1e-12 * (1 - 1e-6):
         raise PatternError(f"{folder / BITLINES_FILE}: the run stopped at {time[-1]:g} s, before its end at "
                            f"{stop_ps(cycles, timing) * 1e-12:g} s")
-    sensed = sense_differentials_mv(folder, cycles, timing)
+    sensed = sense_differentials_mv(folder, cycles, timing, bitlines)
     errors, margins, where = 0, [], []
     for index, word in reads.items():
         differences = [sensed[(index, c)] for c in range(COLUMNS)]
@@ -464,7 +435,10 @@ def figures(folder, supply, far_nodes, cycles=CYCLES, timing=TIMING, threshold_m
         errors += count
         margins += signed
         where += [(index, column) for column in range(COLUMNS)]
-    wrong = cell_errors(read_cells(folder / CELLS_FILE, supply), state, supply)
+    try:
+        wrong = measure.cells_not_holding(measure.read_storage_nodes(folder / CELLS_FILE), state, supply)
+    except measure.MeasureError as error:
+        raise PatternError(str(error)) from None
     errors += len(wrong)
     least = min(range(len(margins)), key=lambda i: margins[i])
     rows = sorted(far_nodes)
@@ -476,7 +450,6 @@ def figures(folder, supply, far_nodes, cycles=CYCLES, timing=TIMING, threshold_m
         start = wordline_edge_ps(first, timing) * 1e-12
         near50 = crossing(wtime, wordlines[f"near{row}"], supply / 2, start)
         far50 = crossing(wtime, wordlines[f"far{row}"], supply / 2, start)
-        near90 = crossing(wtime, wordlines[f"near{row}"], 0.9 * supply, start)
         far90 = crossing(wtime, wordlines[f"far{row}"], 0.9 * supply, start)
         delays50.append(1e12 * (far50 - near50))
         delays90.append(1e12 * (far90 - start))
@@ -527,6 +500,7 @@ def run(text, folder, timeout=3600):
         return spice.batch(text, folder, "pattern", timeout)
     except spice.SpiceError as error:
         raise PatternError(str(error)) from None
+
 
 if __name__ == "__main__":
     sys.exit(main())

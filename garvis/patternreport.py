@@ -75,8 +75,8 @@ def bitline_capacitance_f(folder, header_path, netlist_path, supply, column=patt
         columns=pattern.COLUMNS, column=column, supply=f"{supply:g}", periphery=design.periphery(),
         pattern=checkerboard(), frequency=f"{FREQUENCY:g}", result_file=result.name)
     try:
-        pattern.run(text, folder)
-    except pattern.PatternError as error:
+        spice.batch(text, folder, "capacitance")
+    except spice.SpiceError as error:
         raise ReportError(f"bitline capacitance: {error}") from None
     try:
         name, value = result.read_text().split()
